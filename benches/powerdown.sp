@@ -1,0 +1,26 @@
+* lirreg power-down current, every enable low, VDDD present
+* ------------------------------------------------------------------------------
+* powerdown.sp  --  VIN current and gate stress while off
+* ------------------------------------------------------------------------------
+
+.param vdd=3.3 vddd=1.2 en_level=0
+.include lirreg_cells.inc
+.include fixture.inc
+.include static_enables.inc
+
+Xdut vin 0 vddd vref vout bias_en amp_en gate_en trim0 trim1 trim2 trim3 lirreg
+
+.option method=gear reltol=1e-4
+.save v(vout) v(vin) v(xdut.xcore.gate) i(vsupply)
+
+.control
+tran 100n 300u
+let iin = -i(vsupply)
+meas tran iavg avg iin from=200u to=300u
+let ipd_ua = iavg * 1e6
+print ipd_ua
+let vgd = v(xdut.xcore.gate) - v(vout)
+meas tran gate_stress_v max vgd
+meas tran vout_off_v max v(vout) from=200u to=300u
+.endc
+.end

@@ -1,0 +1,38 @@
+* lirreg wake-up with the sequencer acting
+* ------------------------------------------------------------------------------
+* wakeup.sp  --  enable to output settled, inrush and gate stress
+* ------------------------------------------------------------------------------
+
+.param vdd=3.3 vddd=1.2 iload=10m vin_at=0 en_at=20u
+.include lirreg_cells.inc
+.include sequencer.inc
+.include supply_ramp.inc
+
+Xdut vin 0 vddd vref vout bias_en amp_en gate_en trim0 trim1 trim2 trim3 lirreg
+
+* ---- core load: constant current above 0.6 V, resistive below --------------
+Bload    vout   0      I = {iload} * min(1, max(v(vout), 0) / 0.6)
+
+.option method=gear reltol=1e-4
+.save v(vout) v(vin) v(ready) v(xdut.xcore.gate) i(vsupply)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 100n 440u
+wrdata wake.dat v(vout)
+
+* inrush and gate stress, en rises at 20 us
+let iin = -i(vsupply) * 1e3
+meas tran inrush_ma max iin from=20u to=440u
+let vsg = v(vin) - v(xdut.xcore.gate)
+let vgd = v(xdut.xcore.gate) - v(vout)
+meas tran vsg_max max vsg
+meas tran vgd_max max vgd
+let gate_stress_v = max(vsg_max, vgd_max)
+print gate_stress_v
+meas tran ready_at when v(ready)=0.6 rise=1
+let ready_us = (ready_at - 20e-6) * 1e6
+print ready_us
+.endc
+.end

@@ -1,0 +1,27 @@
+* ------------------------------------------------------------------------------
+* lirreg.spice  --  regulator top level, wiring of the leaf blocks
+* ------------------------------------------------------------------------------
+
+.subckt lirreg VIN VSS VDDD VREF VOUT BIAS_EN AMP_EN GATE_EN TRIM0 TRIM1 TRIM2 TRIM3
+XCORE  VIN VSS VDDD VREF VOUT VOUT BIAS_EN AMP_EN GATE_EN TRIM0 TRIM1 TRIM2 TRIM3  lirreg_core
+.ends lirreg
+
+* The core brings the divider's top out as VSNS, so the loop bench can break
+* the loop there and every other bench ties it to VOUT.
+.subckt lirreg_core VIN VSS VDDD VREF VOUT VSNS BIAS_EN AMP_EN GATE_EN TRIM0 TRIM1 TRIM2 TRIM3
+
+XBIAS  VIN VSS VREF BON BOFF ITAIL ISINK IBUF ICEIL ILIM BGOOD          lirreg_bias
+XAMP   VIN VSS VFB VREF AO ITAIL ISINK IBUF AON AOFF                     lirreg_erroramp
+XBUF   VIN VSS AO GATE IBUF AON                                          lirreg_buffer
+XADP   VIN VSS SENSE ITAIL ISINK IBUF ICEIL ILIM AO AON AOFF            lirreg_adaptive
+XPASS  VIN GATE VOUT SENSE                                               lirreg_pass
+XDIV   VSNS VFB VSS TRIM0 TRIM1 TRIM2 TRIM3                              lirreg_divider
+XSW    VIN VSS VDDD BIAS_EN AMP_EN GATE_EN BGOOD GATE AO VOUT BON BOFF AON AOFF  lirreg_switches
+
+* ---- estimated routing --------------------------------------------------------
+CWG    GATE  VSS   1p
+CWS    SENSE VSS   50f
+CWT    ITAIL VSS   30f
+CWK    ISINK VSS   30f
+CWB    IBUF  VSS   30f
+.ends lirreg_core

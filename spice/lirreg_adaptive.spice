@@ -1,0 +1,49 @@
+* ------------------------------------------------------------------------------
+* lirreg_adaptive.spice  --  load-tracking bias mirror and current limit
+* ------------------------------------------------------------------------------
+* Each output is a mirror of the sense diode with a ceiling device stacked on
+* top. Below the ceiling the top device only cascodes the mirror; above it the
+* mirror drops into triode and the top device holds the ceiling current.
+
+.subckt lirreg_adaptive VIN VSS SENSE ITAIL ISINK IBUF ICEIL ILIM AO AON AOFF
+
+* ---- sense diode and ceiling reference ----------------------------------------
+XMAD   SENSE SENSE VSS   VSS   sg13_hv_nmos w=10u l=1u  ng=10   $ 1 um fingers, so every ratio is a finger count
+XMCD   ICEIL ICEIL VSS   VSS   sg13_hv_nmos w=1u  l=1u  ng=1    $ 1 uA unit
+
+* ---- low-pass for the amplifier's shares, near 8 kHz ------------------------
+* Unfiltered, the tail share swings the input pair's common source with the loop
+* signal and multiplies the pair's Cgs into several pF at VFB, and the sink share
+* reaches AO through the mirror's imbalance as positive feedback. Filtered, both
+* set the amplifier's operating point and stay out of the loop.
+XRFT   SENSE SF    VSS         rhigh w=0.5u l=1350u           $ 4 M
+XCFT   SF    VSS   cap_cmim    w=58u l=58u                    $ 5 pF
+
+* ---- tail: 2.5 x I_sense into the tail diode, 10 x at the tail -----------------
+XMAT   NT    SF    VSS   VSS   sg13_hv_nmos w=25u l=1u  ng=25
+XMCT   ITAIL ICEIL NT    VSS   sg13_hv_nmos w=20u l=1u  ng=2    $ ceiling 20 uA, 80 uA at the tail
+
+* ---- folding sinks: 3 x I_sense, flipped, 12 x at each sink ------------------
+* Sinks take more than half the tail's share, so the branch current and the
+* mirror's conductance rise with load and hold A near 40 dB at 20 mA.
+XMAS   NS    SF    VSS   VSS   sg13_hv_nmos w=30u l=1u  ng=30
+XMCS   NP    ICEIL NS    VSS   sg13_hv_nmos w=40u l=1u  ng=4    $ ceiling 40 uA, 160 uA per sink
+XMPD   NP    NP    VIN   VIN   sg13_hv_pmos w=8u  l=1u  ng=1
+XMPO   ISINK NP    VIN   VIN   sg13_hv_pmos w=8u  l=1u  ng=1
+
+* ---- buffer pull-up: 0.8 x I_sense, 3.2 x at the pull-up ----------------------
+XMAB   NB    SENSE VSS   VSS   sg13_hv_nmos w=8u  l=1u  ng=8
+XMCB   IBUF  ICEIL NB    VSS   sg13_hv_nmos w=20u l=1u  ng=2    $ ceiling 20 uA, 80 uA at the pull-up
+
+* ---- current limit near 36 mA: I_sense/10 against 3.6 uA ----------------------
+XMLD   ILIM  ILIM  VIN   VIN   sg13_hv_pmos w=4u  l=2u  ng=1
+XMLP   LIM   ILIM  VIN   VIN   sg13_hv_pmos w=7.2u l=2u ng=1    $ 3.6 uA threshold
+XMLN   LIM   SENSE VSS   VSS   sg13_hv_nmos w=1u  l=1u  ng=1    $ one finger of the sense diode
+XMLO   AO    LIM   VIN   VIN   sg13_hv_pmos w=4u  l=1u  ng=1    $ lifts AO against the amplifier's tail
+XCL    LIM   VIN   cap_cmim    w=36u l=36u                    $ 2 pF, dominant pole of the limit loop
+
+* ---- disable ------------------------------------------------------------------
+XMXS   SENSE AOFF  VSS   VSS   sg13_hv_nmos w=1u  l=0.5u ng=1
+XMXL   LIM   AON   VIN   VIN   sg13_hv_pmos w=1u  l=0.5u ng=1
+XMXC   ICEIL AOFF  VSS   VSS   sg13_hv_nmos w=1u  l=0.5u ng=1
+.ends lirreg_adaptive

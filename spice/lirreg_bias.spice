@@ -1,0 +1,58 @@
+* ------------------------------------------------------------------------------
+* lirreg_bias.spice  --  reference current core, floors and bias good
+* ------------------------------------------------------------------------------
+* The core forces VREF across an rppd resistor, so every floor current and the
+* current-limit reference hold within the resistor's +-10% over corners instead
+* of following mobility as a constant-gm core would in the cold.
+
+.subckt lirreg_bias VIN VSS VREF BON BOFF ITAIL ISINK IBUF ICEIL ILIM BGOOD
+
+* ---- core: VREF across 300 k, I0 = 2 uA ---------------------------------------
+XMN1   X     G1    VR    VSS   sg13_hv_nmos w=4u  l=1u  ng=1    $ follower of the V-to-I loop
+XR1    VR    VSS   VSS         rppd  w=1u  l=1150u            $ 300 k, rppd for its 170 ppm/K
+XMP0   X     X     VIN   VIN   sg13_hv_pmos w=4u  l=2u  ng=1    $ core diode, unit PMOS at 2 uA
+
+* core OTA, PMOS pair because VREF sits below an NMOS pair's input range
+XMPT   T     X     VIN   VIN   sg13_hv_pmos w=2u  l=2u  ng=1    $ 1 uA tail
+XMPA   NA    VREF  T     VIN   sg13_hv_pmos w=4u  l=2u  ng=1
+XMPB   G1    VR    T     VIN   sg13_hv_pmos w=4u  l=2u  ng=1
+XMNA   NA    NA    VSS   VSS   sg13_hv_nmos w=2u  l=4u  ng=1
+XMNB   G1    NA    VSS   VSS   sg13_hv_nmos w=2u  l=4u  ng=1
+XCC    G1    VSS   cap_cmim    w=20u l=20u                    $ 0.6 pF dominant pole
+
+* start-up, off once the core sinks its own current
+XMSW   SUP   BOFF  VIN   VIN   sg13_hv_pmos w=1u  l=0.5u ng=1
+XMSP   SU    VSS   SUP   VIN   sg13_hv_pmos w=0.5u l=40u ng=1   $ weak pull-up, about 0.1 uA
+XMSN   SU    ND    VSS   VSS   sg13_hv_nmos w=2u  l=4u  ng=1    $ 1 uA once running
+XMSU   X     SU    VSS   VSS   sg13_hv_nmos w=0.5u l=4u ng=1    $ kicks the core diode
+
+* ---- NMOS side ---------------------------------------------------------------
+XMPN   ND    X     VIN   VIN   sg13_hv_pmos w=4u  l=2u  ng=1
+XMND   ND    ND    VSS   VSS   sg13_hv_nmos w=4u  l=4u  ng=1    $ 2 uA diode
+
+* ---- floor outputs ------------------------------------------------------------
+XMOT   ITAIL ND    VSS   VSS   sg13_hv_nmos w=2u  l=4u  ng=1    $ sinks 1 uA, tail x4
+XMOB   IBUF  ND    VSS   VSS   sg13_hv_nmos w=4u  l=4u  ng=1    $ sinks 2 uA, pull-up x4
+XMOL   ILIM  ND    VSS   VSS   sg13_hv_nmos w=4u  l=4u  ng=1    $ sinks 2 uA, limit threshold
+XMOS   ISINK X     VIN   VIN   sg13_hv_pmos w=3u  l=2u  ng=1    $ sources 1.5 uA, sinks x2
+XMOC   ICEIL X     VIN   VIN   sg13_hv_pmos w=2u  l=2u  ng=1    $ sources 1 uA, ceiling unit
+
+* ---- bias good ----------------------------------------------------------------
+XMPG   VBG   X     VIN   VIN   sg13_hv_pmos w=2u  l=2u  ng=1    $ 1 uA copy
+XRBG   VBG   VSS   VSS         rhigh w=1u  l=600u             $ 800 k, 0.8 V when running
+XMGL   BGN   X     VIN   VIN   sg13_hv_pmos w=1u  l=8u  ng=1    $ 0.125 uA load
+XMGN   BGN   VBG   VSS   VSS   sg13_hv_nmos w=1u  l=1u  ng=1
+XMGH   BGN   BON   VIN   VIN   sg13_hv_pmos w=1u  l=0.5u ng=1   $ holds BGOOD low when off
+XMGIP  BGOOD BGN   VIN   VIN   sg13_hv_pmos w=1u  l=0.5u ng=1
+XMGIN  BGOOD BGN   VSS   VSS   sg13_hv_nmos w=1u  l=0.5u ng=1
+
+* ---- power-down ---------------------------------------------------------------
+XMDX   X     BON   VIN   VIN   sg13_hv_pmos w=1u  l=0.5u ng=1
+XMDG   G1    BOFF  VSS   VSS   sg13_hv_nmos w=1u  l=0.5u ng=1
+XMDN   ND    BOFF  VSS   VSS   sg13_hv_nmos w=1u  l=0.5u ng=1
+XMDS   SU    BOFF  VSS   VSS   sg13_hv_nmos w=1u  l=0.5u ng=1
+
+* ---- wire loads ---------------------------------------------------------------
+CW1    X     VSS   50f
+CW2    ND    VSS   50f
+.ends lirreg_bias

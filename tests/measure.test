@@ -1,0 +1,589 @@
+# ------------------------------------------------------------------------------
+# measure.test  --  tests of the measurement library and post scripts
+# ------------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::test ::tcltest::cleanupTests
+
+set root    [file dirname [file dirname [file normalize [info script]]]]
+set cases   [file join $root tests cases]
+set scripts [file join $root scripts]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] measure_test_[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+source [file join $scripts measure.tcl]
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+set pi [expr {acos(-1.0)}]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+proc near_relative {value expected fraction} {
+    expr {abs($value - $expected) <= $fraction * abs($expected)}
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc log_sweep {start stop per_decade} {
+    set points {}
+    set count [expr {int(round(log10($stop / $start) * $per_decade))}]
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend points [expr {$start * 10.0 ** (double($k) / $per_decade)}]
+    }
+    return $points
+}
+
+# T(f) = gain / prod(1 + j f/pole), as {re im}
+proc poles_response {gain poles frequency} {
+    set value [list $gain 0.0]
+    foreach pole $poles {
+        set value [measure::cdiv $value [list 1.0 [expr {$frequency / $pole}]]]
+    }
+    return $value
+}
+
+proc poles_sweep {gain poles frequencies} {
+    lmap frequency $frequencies {poles_response $gain $poles $frequency}
+}
+
+# Crossover by bisection on the closed form, and its phase margin
+proc poles_margin {gain poles} {
+    set low 1e-3
+    set high 1e12
+    for {set k 0} {$k < 200} {incr k} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[measure::cabs [poles_response $gain $poles $middle]] > 1.0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set phase 0.0
+    foreach pole $poles {
+        set phase [expr {$phase - atan($low / $pole) * 180.0 / acos(-1.0)}]
+    }
+    list $low [expr {180.0 + $phase}]
+}
+
+# Magnitudes at zero phase, for hand-made sweeps
+proc real_response {magnitudes} {
+    lmap magnitude $magnitudes {list $magnitude 0.0}
+}
+
+# Run a script; returns {exit-code stdout stderr}
+proc run_script {name args} {
+    set output [file join $::scratch stdout.txt]
+    set errors [file join $::scratch stderr.txt]
+    set code 0
+    if {[catch {exec [info nameofexecutable] [file join $::scripts $name] {*}$args > $output 2> $errors} \
+            message options]} {
+        set status [dict get $options -errorcode]
+        set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : -1}]
+    }
+    set texts {}
+    foreach path [list $output $errors] {
+        set channel [open $path r]
+        lappend texts [string trim [read $channel]]
+        close $channel
+    }
+    list $code {*}$texts
+}
+
+# Lines "name = number" into a dict; any other line is an error
+proc figures {output} {
+    set found {}
+    foreach line [split [string trim $output] \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            return -code error "not a figure line: $line"
+        }
+        dict lappend found $name [measure::number $value]
+    }
+    return $found
+}
+
+proc fresh_folder {name} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+# ------------------------------------------------------------------------------
+# wrdata reader
+# ------------------------------------------------------------------------------
+
+test wrdata-1.1 {real transient vectors as ngspice writes them} -body {
+    set data [measure::read_wrdata [file join $cases rc_tran.dat]]
+    list [dict get $data scale] [dict get $data names] \
+        [dict get $data vectors v(out) kind] [dict get $data vectors v(in) kind] \
+        [llength [dict get $data x]] [llength [measure::vector $data v(in) real]] \
+        [lindex [dict get $data x] end] [lindex [measure::vector $data v(in) real] end]
+} -result {time {v(out) v(in)} real real 71 71 8e-6 1.0}
+
+test wrdata-1.2 {complex and real vectors in one AC file} -body {
+    set data [measure::read_wrdata [file join $cases rc_ac.dat]]
+    set first [lindex [measure::vector $data v(out) complex] 0]
+    list [dict get $data scale] [dict get $data names] [llength [dict get $data x]] \
+        $first [lindex [measure::vector $data gain real] 0]
+} -result {frequency {v(out) gain} 21 {0.999960523 -0.00628293727} 0.999980261}
+
+test wrdata-1.3 {RC corner from an ngspice AC file, 1k and 1n} -body {
+    set data [measure::read_wrdata [file join $cases rc_ac.dat]]
+    set result [measure::corner_frequency [dict get $data x] [measure::vector $data v(out) complex]]
+    list [near_relative [dict get $result f3db_hz] [expr {1.0 / (2 * $pi * 1e3 * 1e-9)}] 0.005] \
+        [near [dict get $result gain_db] 0.0 0.01]
+} -result {1 1}
+
+test wrdata-2.1 {missing file} -body {
+    measure::read_wrdata [file join $cases no_such.dat]
+} -returnCodes error -match glob -result {no such file: *no_such.dat}
+
+test wrdata-2.2 {wrong column count} -body {
+    measure::read_wrdata [file join $cases wrdata_columns.dat]
+} -returnCodes error -match glob -result {*line 3: 3 columns, the header has 4}
+
+test wrdata-2.3 {non-number} -body {
+    measure::read_wrdata [file join $cases wrdata_nan.dat]
+} -returnCodes error -match glob -result {*line 3: value "nan" is not a finite number}
+
+test wrdata-2.4 {header and no data} -body {
+    measure::read_wrdata [file join $cases wrdata_empty.dat]
+} -returnCodes error -match glob -result {*: no data lines}
+
+test wrdata-2.5 {no vector names} -body {
+    measure::read_wrdata [file join $cases wrdata_noheader.dat]
+} -returnCodes error -match glob -result {*holds numbers, not vector names*}
+
+test wrdata-2.6 {scale going backwards} -body {
+    measure::read_wrdata [file join $cases wrdata_backwards.dat]
+} -returnCodes error -match glob -result {*line 4: the scale time goes backwards}
+
+test wrdata-2.7 {truncated number} -body {
+    measure::read_wrdata [write_file [file join $scratch cut.dat] \
+        " time v(a)\n 0.0e+00 1.0e+00\n 1.0e-09 1.0e+\n"]
+} -returnCodes error -match glob -result {*line 3: value "1.0e+" is not a finite number}
+
+test wrdata-2.8 {empty file} -body {
+    measure::read_wrdata [write_file [file join $scratch empty.dat] ""]
+} -returnCodes error -match glob -result {*must name the scale and at least one vector}
+
+test wrdata-3.1 {vector of the wrong kind} -body {
+    measure::vector [measure::read_wrdata [file join $cases rc_ac.dat]] gain complex
+} -returnCodes error -result {vector gain is real, complex expected}
+
+test wrdata-3.2 {absent vector} -body {
+    measure::vector [measure::read_wrdata [file join $cases rc_ac.dat]] tv complex
+} -returnCodes error -result {no vector tv (the file holds: v(out), gain)}
+
+# ------------------------------------------------------------------------------
+# Middlebrook combination
+# ------------------------------------------------------------------------------
+
+# Forward gain A with source impedance Zs into a load Zl:
+# Tv = A + Zs/Zl, Ti = (1 + A) Zl/Zs and T = A Zl/(Zs + Zl).
+proc injection_case {gain source load} {
+    set tv [measure::cadd $gain [measure::cdiv $source $load]]
+    set ti [measure::cdiv [measure::cmul [measure::cadd $gain {1.0 0.0}] $load] $source]
+    set loop [measure::cdiv [measure::cmul $gain $load] [measure::cadd $source $load]]
+    list $tv $ti $loop
+}
+
+test middlebrook-1.1 {known loop gain from Tv and Ti} -body {
+    set results {}
+    foreach {gain source load} {
+        {100.0 0.0}  {1.0 0.0}   {9.0 0.0}
+        {30.0 -40.0} {200.0 50.0} {1000.0 -300.0}
+        {5.0 2.0}    {3.0 0.0}    {1.0 -1.0}
+    } {
+        lassign [injection_case $gain $source $load] tv ti expected
+        set loop [lindex [measure::middlebrook [list $tv] [list $ti]] 0]
+        lappend results [expr {[measure::cabs [measure::cadd $loop [list [expr {-[lindex $expected 0]}] \
+            [expr {-[lindex $expected 1]}]]]] < 1e-9 * [measure::cabs $expected]}]
+    }
+    set results
+} -result {1 1 1}
+
+test middlebrook-1.2 {A = 100, Zs = 1, Zl = 9 gives T = 90, not Tv or Ti} -body {
+    lassign [injection_case {100.0 0.0} {1.0 0.0} {9.0 0.0}] tv ti
+    set loop [lindex [measure::middlebrook [list $tv] [list $ti]] 0]
+    list [near [lindex $loop 0] 90.0 1e-9] [near [lindex $loop 1] 0.0 1e-9] \
+        [near [lindex $tv 0] 100.111111 1e-5] [near [lindex $ti 0] 909.0 1e-9]
+} -result {1 1 1 1}
+
+test middlebrook-2.1 {unequal lengths} -body {
+    measure::middlebrook {{1.0 0.0} {2.0 0.0}} {{1.0 0.0}}
+} -returnCodes error -result {Tv has 2 points and Ti 1}
+
+test middlebrook-2.2 {Tv + Ti + 2 = 0} -body {
+    measure::middlebrook {{-1.0 0.0}} {{-1.0 0.0}}
+} -returnCodes error -result {Tv + Ti + 2 is zero, so T is undefined}
+
+test middlebrook-2.3 {no points} -body {
+    measure::middlebrook {} {}
+} -returnCodes error -result {no points to combine}
+
+# ------------------------------------------------------------------------------
+# Crossover and phase margin
+# ------------------------------------------------------------------------------
+
+test margin-1.1 {two poles, 60 dB, 100 Hz and 200 kHz} -body {
+    set frequencies [log_sweep 1.0 1e8 40]
+    set result [measure::loop_margin $frequencies [poles_sweep 1000.0 {100.0 2e5} $frequencies]]
+    lassign [poles_margin 1000.0 {100.0 2e5}] crossover margin
+    list [near_relative [dict get $result fc_hz] $crossover 0.005] \
+        [near [dict get $result pm_deg] $margin 0.2] \
+        [near [dict get $result gain_db] 60.0 0.01] [expr {$margin > 30.0 && $margin < 70.0}]
+} -result {1 1 1 1}
+
+test margin-1.2 {three poles past -180 deg: negative margin, phase unwrapped} -body {
+    set frequencies [log_sweep 1.0 1e8 40]
+    set poles {10.0 1e3 1e3}
+    set result [measure::loop_margin $frequencies [poles_sweep 1000.0 $poles $frequencies]]
+    lassign [poles_margin 1000.0 $poles] crossover margin
+    list [near_relative [dict get $result fc_hz] $crossover 0.005] \
+        [near [dict get $result pm_deg] $margin 0.3] [expr {$margin < -10.0}]
+} -result {1 1 1}
+
+test margin-1.3 {interpolation in log f: 20 dB to -20 dB over one decade} -body {
+    dict get [measure::loop_margin {1e3 1e4 1e5} [real_response {10.0 1.0e-1 1.0e-2}]] fc_hz
+} -match glob -result {3162.27766*}
+
+test margin-2.1 {first fall taken when a later fall follows} -body {
+    set frequencies {1e3 1e4 1e5 1e6 1e7}
+    set early [dict get [measure::loop_margin $frequencies [real_response {10.0 0.1 10.0 10.0 0.1}]] fc_hz]
+    set late [dict get [measure::loop_margin $frequencies [real_response {10.0 10.0 10.0 10.0 0.1}]] fc_hz]
+    list [near_relative $early 3162.28 1e-5] [near_relative $late 3162277.66 1e-7]
+} -result {1 1}
+
+test margin-2.2 {a rise through 1 is not a crossover} -body {
+    dict get [measure::loop_margin {1e3 1e4 1e5 1e6} [real_response {0.5 0.5 10.0 0.1}]] fc_hz
+} -match glob -result {316227.766*}
+
+test margin-3.1 {never falls through 1} -body {
+    measure::loop_margin {1e3 1e4 1e5} [real_response {100.0 10.0 2.0}]
+} -returnCodes error -match glob -result {|T| never falls through 1*}
+
+test margin-3.2 {below 1 throughout} -body {
+    measure::loop_margin {1e3 1e4 1e5} [real_response {0.9 0.5 0.1}]
+} -returnCodes error -match glob -result {|T| never falls through 1*}
+
+test margin-3.3 {T of the wrong sign} -body {
+    set frequencies [log_sweep 1.0 1e8 20]
+    measure::loop_margin $frequencies [lmap value [poles_sweep 1000.0 {100.0 2e5} $frequencies] {
+        list [expr {-[lindex $value 0]}] [expr {-[lindex $value 1]}]
+    }]
+} -returnCodes error -match glob -result {T has a phase of 179.4 deg at 1 Hz, not near 0*}
+
+test margin-3.4 {frequencies out of order} -body {
+    measure::loop_margin {1e3 1e5 1e4} [real_response {10.0 1.0 0.1}]
+} -returnCodes error -match glob -result {frequencies must be positive and rising*}
+
+test margin-3.5 {unequal lengths} -body {
+    measure::loop_margin {1e3 1e4} [real_response {10.0 1.0 0.1}]
+} -returnCodes error -result {2 frequencies but 3 values}
+
+test corner-1.1 {single pole at 1 MHz, 40 dB} -body {
+    set frequencies [log_sweep 1e3 1e9 20]
+    set result [measure::corner_frequency $frequencies [poles_sweep -100.0 {1e6} $frequencies]]
+    list [near_relative [dict get $result f3db_hz] 1e6 0.002] [near [dict get $result gain_db] 40.0 0.001]
+} -result {1 1}
+
+test corner-1.2 {flat response has no corner} -body {
+    measure::corner_frequency {1e3 1e4 1e5} [real_response {100.0 90.0 80.0}]
+} -returnCodes error -match glob -result {the gain never falls 3 dB below 40.00 dB*}
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+# Wake-up shape: 0 V until 10 us, peak at 20 us, 1.2 V from 30 us to 1 ms.
+# The band is 1.2 +- 0.024 V, entered at 27.6 us on the way down.
+set rise_times  {0 10e-6 20e-6 30e-6 1e-3}
+set rise_values {0.0 0.0 1.3 1.2 1.2}
+
+test settling-1.1 {overshoot, entry on the way down} -body {
+    set result [measure::settling $rise_times $rise_values 10e-6]
+    list [near [dict get $result time] 17.6e-6 1e-12] [near [dict get $result final] 1.2 1e-12] \
+        [near [dict get $result band] 0.024 1e-12]
+} -result {1 1 1}
+
+test settling-1.2 {undershoot, entry on the way up} -body {
+    set result [measure::settling $rise_times {2.4 2.4 1.1 1.2 1.2} 10e-6]
+    near [dict get $result time] 17.6e-6 1e-12
+} -result 1
+
+test settling-1.3 {monotonic rise, entry at 0.98 of final} -body {
+    set result [measure::settling {0 10e-6 20e-6 1e-3} {0.0 0.0 1.2 1.2} 10e-6]
+    near [dict get $result time] 9.8e-6 1e-12
+} -result 1
+
+test settling-1.4 {a later small excursion sets the time} -body {
+    set times  {0 10e-6 20e-6 30e-6 400e-6 410e-6 420e-6 1e-3}
+    set first  [measure::settling $times {0.0 0.0 1.5 1.2 1.2 1.23 1.2 1.2} 10e-6]
+    set second [measure::settling $times {0.0 0.0 1.23 1.2 1.2 1.5 1.2 1.2} 10e-6]
+    list [near [dict get $first time] 402e-6 1e-12] [near [dict get $second time] 409.2e-6 1e-12]
+} -result {1 1}
+
+test settling-1.5 {ngspice RC step, tau 1 us} -body {
+    set data [measure::read_wrdata [file join $cases rc_tran.dat]]
+    set result [measure::settling [dict get $data x] [measure::vector $data v(out) real] 1e-6]
+    set expected [expr {-log(1.0 - 0.98 * [dict get $result final]) * 1e-6 + 5e-9}]
+    list [near_relative [dict get $result time] $expected 0.005] \
+        [near [dict get $result final] [expr {1.0 - exp(-7.0)}] 1e-3]
+} -result {1 1}
+
+test settling-1.6 {given final value and band} -body {
+    set result [measure::settling $rise_times $rise_values 10e-6 -final 1.3 -band 0.13]
+    near [dict get $result time] 9e-6 1e-12
+} -result 1
+
+test settling-1.7 {final value from the last 1% of the record, time-weighted} -body {
+    set ramp [measure::settling {0 10e-6 20e-6 990e-6 1e-3} {0.0 0.0 1.2 1.2 1.22} 10e-6]
+    list [near [dict get $ramp final] 1.21 1e-12] \
+        [near [measure::final_value {0 990.0 991.0 1000.0} {0.0 1.0 2.0 2.0}] 1.95 1e-12]
+} -result {1 1}
+
+test settling-2.1 {never settles} -body {
+    measure::settling {0 10e-6 20e-6 1e-3} {0.0 0.0 1.2 1.0} 10e-6 -final 1.2
+} -returnCodes error -match glob -result {v never settles within 1.2 +- 0.024*}
+
+test settling-2.2 {inside the band from t0} -body {
+    measure::settling $rise_times $rise_values 40e-6
+} -returnCodes error -match glob -result {v is inside the band*}
+
+test settling-2.3 {t0 outside the record} -body {
+    measure::settling $rise_times $rise_values 10.0
+} -returnCodes error -match glob -result {t0 = 10.0 lies outside the record*}
+
+test settling-2.4 {final value of zero} -body {
+    measure::settling {0 1 2 3} {1.0 0.0 0.0 0.0} 0.5
+} -returnCodes error -match glob -result {the settling band is 0.0*}
+
+test settling-2.5 {unknown option} -body {
+    measure::settling $rise_times $rise_values 10e-6 -level 1.0
+} -returnCodes error -result {settling takes -final, -fraction and -band}
+
+test extremes-1.1 {peak before trough} -body {
+    measure::extremes {0 1 2 3 4} {0.0 2.0 1.0 -1.0 0.5} 0 4
+} -result {peak 2.0 t_peak 1 trough -1.0 t_trough 3}
+
+test extremes-1.2 {trough before peak} -body {
+    measure::extremes {0 1 2 3 4} {0.0 -1.0 1.0 2.0 0.5} 0 4
+} -result {peak 2.0 t_peak 3 trough -1.0 t_trough 1}
+
+test extremes-1.3 {window edges interpolated} -body {
+    set result [measure::extremes {0 1 2 3 4} {0.0 -1.0 1.0 2.0 0.5} 0.5 2.5]
+    list [dict get $result peak] [dict get $result t_peak] [dict get $result trough] [dict get $result t_trough]
+} -result {1.5 2.5 -1.0 1}
+
+test extremes-1.4 {earliest of equal values} -body {
+    measure::extremes {0 1 2 3 4} {1.0 2.0 2.0 -1.0 -1.0} 0 4
+} -result {peak 2.0 t_peak 1 trough -1.0 t_trough 3}
+
+test extremes-2.1 {empty window} -body {
+    measure::extremes {0 1 2} {0.0 1.0 2.0} 1.5 1.5
+} -returnCodes error -result {empty window from 1.5 to 1.5}
+
+test extremes-2.2 {window past the record} -body {
+    measure::extremes {0 1 2} {0.0 1.0 2.0} 1 3
+} -returnCodes error -match glob -result {window 1 to 3 lies outside the record*}
+
+# ------------------------------------------------------------------------------
+# loop_post.tcl on ngspice output
+# ------------------------------------------------------------------------------
+
+# Closed form of the toy loop in tests/cases/middlebrook_toy.sp
+proc toy_loop {frequency} {
+    set s [list 0.0 [expr {2.0 * acos(-1.0) * $frequency}]]
+    set load [measure::cdiv {1.0 0.0} [measure::cadd {1e-4 0.0} [measure::cmul $s {100e-9 0.0}]]]
+    set forward [measure::cdiv {500.0 0.0} [list 1.0 [expr {$frequency / 1e6}]]]
+    measure::cmul $forward [measure::cdiv $load [measure::cadd {2e3 0.0} $load]]
+}
+
+# ngspice writes its files in the folder it is started from
+set toy [fresh_folder toy]
+cd $toy
+set toy_status [catch {
+    exec ngspice -b [file join $cases middlebrook_toy.sp] > [file join $toy ngspice.log] 2>@1
+} toy_message]
+cd $root
+
+test loop-1.1 {ngspice toy loop ran} -body {
+    if {$toy_status} {
+        return "ngspice failed: $toy_message"
+    }
+    list $toy_status [file exists [file join $toy middlebrook.dat]] [file exists [file join $toy amp.dat]]
+} -result {0 1 1}
+
+test loop-1.2 {Tv and Ti combine to the closed-form T at every point} -body {
+    set data [measure::read_wrdata [file join $toy middlebrook.dat]]
+    set loop [measure::middlebrook [measure::vector $data tv complex] [measure::vector $data ti complex]]
+    set worst 0.0
+    foreach frequency [dict get $data x] value $loop {
+        set expected [toy_loop $frequency]
+        set error [expr {[measure::cabs [measure::cadd $value [list [expr {-[lindex $expected 0]}] \
+            [expr {-[lindex $expected 1]}]]]] / [measure::cabs $expected]}]
+        set worst [expr {max($worst, $error)}]
+    }
+    list [llength $loop] [expr {$worst < 1e-5}]
+} -result {141 1}
+
+test loop-1.3 {figures against the closed form} -body {
+    lassign [run_script loop_post.tcl $toy] code output errors
+    set found [figures $output]
+    set low 1e3
+    set high 1e8
+    for {set k 0} {$k < 200} {incr k} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[measure::cabs [toy_loop $middle]] > 1.0} {set low $middle} else {set high $middle}
+    }
+    set margin [expr {180.0 + [measure::cdeg [toy_loop $low]]}]
+    list $code [dict keys $found] \
+        [near_relative [dict get $found fc_hz] $low 0.003] \
+        [near [dict get $found pm_deg] $margin 0.1] \
+        [near [dict get $found loop_gain_db] [expr {20 * log10([measure::cabs [toy_loop 10.0]])}] 0.01] \
+        [near [dict get $found a_db] 60.0 0.01] \
+        [near_relative [dict get $found fa_hz] 1e6 0.003] $errors
+} -result {0 {pm_deg fc_hz loop_gain_db a_db fa_hz} 1 1 1 1 1 {}}
+
+test loop-2.1 {without amp.dat: three figures and a note} -body {
+    set folder [fresh_folder noamp]
+    file copy [file join $toy middlebrook.dat] $folder
+    lassign [run_script loop_post.tcl $folder] code output errors
+    list $code [dict keys [figures $output]] [string match {loop_post: no amp.dat*} $errors]
+} -result {0 {pm_deg fc_hz loop_gain_db} 1}
+
+test loop-2.2 {missing middlebrook.dat} -body {
+    set folder [fresh_folder nodata]
+    file copy [file join $toy amp.dat] $folder
+    lassign [run_script loop_post.tcl $folder] code output errors
+    list $code $output [string match {loop_post: no such file: *middlebrook.dat} $errors]
+} -result {1 {} 1}
+
+test loop-2.3 {tv and ti absent from middlebrook.dat} -body {
+    set folder [fresh_folder notv]
+    file copy [file join $cases rc_ac.dat] [file join $folder middlebrook.dat]
+    lassign [run_script loop_post.tcl $folder] code output errors
+    list $code $output $errors
+} -result {1 {} {loop_post: no vector tv (the file holds: v(out), gain)}}
+
+test loop-2.4 {ti absent from middlebrook.dat} -body {
+    set folder [fresh_folder noti]
+    write_file [file join $folder middlebrook.dat] \
+        " frequency tv tv\n 1.0e+00 1.0e+02 0.0e+00\n 1.0e+09 1.0e-02 0.0e+00\n"
+    lassign [run_script loop_post.tcl $folder] code output errors
+    list $code $output $errors
+} -result {1 {} {loop_post: no vector ti (the file holds: tv)}}
+
+test loop-2.5 {tv written as a real vector} -body {
+    set folder [fresh_folder realtv]
+    write_file [file join $folder middlebrook.dat] \
+        " frequency tv ti ti\n 1.0e+00 1.0e+02 1.0e+03 0.0e+00\n 1.0e+09 1.0e-02 1.0e+03 0.0e+00\n"
+    lassign [run_script loop_post.tcl $folder] code output errors
+    list $code $output $errors
+} -result {1 {} {loop_post: vector tv is real, complex expected}}
+
+test loop-2.6 {garbled amp.dat fails the run} -body {
+    set folder [fresh_folder badamp]
+    file copy [file join $toy middlebrook.dat] $folder
+    file copy [file join $cases wrdata_columns.dat] [file join $folder amp.dat]
+    lassign [run_script loop_post.tcl $folder] code output errors
+    list $code $output [string match {loop_post: *amp.dat line 3: 3 columns*} $errors]
+} -result {1 {} 1}
+
+test loop-2.7 {no folder given} -body {
+    lassign [run_script loop_post.tcl] code output errors
+    list $code $output $errors
+} -result {1 {} {loop_post: usage: loop_post.tcl DIR}}
+
+# ------------------------------------------------------------------------------
+# settle_post.tcl
+# ------------------------------------------------------------------------------
+
+proc wake_file {folder times values} {
+    set text " time            v(vout)        \n"
+    foreach t $times v $values {
+        append text [format " %.8e  %.8e \n" $t $v]
+    }
+    write_file [file join $folder wake.dat] $text
+}
+
+test settle-1.1 {t0 as argument} -body {
+    set folder [fresh_folder wake1]
+    wake_file $folder $rise_times $rise_values
+    lassign [run_script settle_post.tcl $folder 10e-6] code output errors
+    set found [figures $output]
+    list $code [dict keys $found] [near [dict get $found t_wake_us] 17.6 1e-4] \
+        [near [dict get $found vout_peak_v] 1.3 1e-6] $errors
+} -result {0 {t_wake_us vout_peak_v} 1 1 {}}
+
+test settle-1.2 {t0 from wake.t0} -body {
+    set folder [fresh_folder wake2]
+    wake_file $folder $rise_times $rise_values
+    write_file [file join $folder wake.t0] "2e-05\n"
+    set found [figures [lindex [run_script settle_post.tcl $folder] 1]]
+    list [near [dict get $found t_wake_us] 7.6 1e-4] [near [dict get $found vout_peak_v] 1.3 1e-6]
+} -result {1 1}
+
+test settle-1.3 {peak counted from t0 only} -body {
+    set folder [fresh_folder wake3]
+    wake_file $folder {0 5e-6 10e-6 20e-6 30e-6 1e-3} {0.0 1.4 0.0 1.25 1.2 1.2}
+    set found [figures [lindex [run_script settle_post.tcl $folder 10e-6] 1]]
+    list [near [dict get $found vout_peak_v] 1.25 1e-6] [near [dict get $found t_wake_us] 15.2 1e-4]
+} -result {1 1}
+
+test settle-2.1 {no time origin} -body {
+    set folder [fresh_folder wake4]
+    wake_file $folder $rise_times $rise_values
+    lassign [run_script settle_post.tcl $folder] code output errors
+    list $code $output [string match {settle_post: no time origin*} $errors]
+} -result {1 {} 1}
+
+test settle-2.2 {garbled wake.t0} -body {
+    set folder [fresh_folder wake5]
+    wake_file $folder $rise_times $rise_values
+    write_file [file join $folder wake.t0] "10u\n"
+    lassign [run_script settle_post.tcl $folder] code output errors
+    list $code $output [string match {settle_post: *wake.t0: t0 "10u" is not a finite number} $errors]
+} -result {1 {} 1}
+
+test settle-2.3 {never settles} -body {
+    set folder [fresh_folder wake6]
+    wake_file $folder {0 10e-6 20e-6 1e-3} {0.0 0.0 1.2 0.0}
+    lassign [run_script settle_post.tcl $folder 10e-6] code output errors
+    list $code $output [string match {settle_post: *} $errors]
+} -result {1 {} 1}
+
+test settle-2.4 {missing wake.dat} -body {
+    set folder [fresh_folder wake7]
+    lassign [run_script settle_post.tcl $folder 10e-6] code output errors
+    list $code $output [string match {settle_post: no such file: *wake.dat} $errors]
+} -result {1 {} 1}
+
+test settle-2.5 {t0 in microseconds by mistake} -body {
+    set folder [fresh_folder wake8]
+    wake_file $folder $rise_times $rise_values
+    lassign [run_script settle_post.tcl $folder 10] code output errors
+    list $code $output [string match {settle_post: t0 = 10.0 lies outside the record*} $errors]
+} -result {1 {} 1}
+
+test settle-2.6 {AC file in place of a transient} -body {
+    set folder [fresh_folder wake9]
+    file copy [file join $cases rc_ac.dat] [file join $folder wake.dat]
+    lassign [run_script settle_post.tcl $folder 1e-6] code output errors
+    list $code $output $errors
+} -result {1 {} {settle_post: wake.dat: scale is frequency, not time}}
+
+cleanupTests
+file delete -force $scratch
