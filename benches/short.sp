@@ -1,0 +1,26 @@
+* lirreg shorted output, enables static
+* ------------------------------------------------------------------------------
+* short.sp  --  VIN current with the output held near 0 V
+* ------------------------------------------------------------------------------
+
+.param vdd=3.3 vddd=1.2 en_level={vddd}
+.include lirreg_cells.inc
+.include fixture.inc
+.include static_enables.inc
+
+Xdut vin 0 vddd vref vout bias_en amp_en gate_en trim0 trim1 trim2 trim3 lirreg
+Rshort   vout   0      0.1
+
+.option method=gear reltol=1e-4
+.save v(vout) i(vsupply)
+
+.control
+tran 100n 300u
+let iin = -i(vsupply) * 1e3
+meas tran ishort_ma avg iin from=250u to=300u
+meas tran ishort_max max iin from=250u to=300u
+meas tran ishort_min min iin from=250u to=300u
+let ishort_pp_ma = ishort_max - ishort_min
+print ishort_pp_ma
+.endc
+.end

@@ -1,0 +1,34 @@
+* lirreg trim fixture, included by the trim routine
+* ------------------------------------------------------------------------------
+* trim_fixture.sp  --  regulator with trim pins from trim0 to trim3
+* ------------------------------------------------------------------------------
+
+.param trim0=0 trim1=0 trim2=0 trim3=1 iload=10m
+
+Vsupply  vsup   0      {vdd}
+Rsupply  vsup   vin    50m
+Vlogic   vddd   0      {vddd}
+Vrefsrc  vrefs  0      0.6
+Rref     vrefs  vref   1k
+Renb     vddd   bias_en  1k
+Rena     vddd   amp_en   1k
+Reng     vddd   gate_en  1k
+Vtrim0   tdrv0  0      {trim0*vddd}
+Vtrim1   tdrv1  0      {trim1*vddd}
+Vtrim2   tdrv2  0      {trim2*vddd}
+Vtrim3   tdrv3  0      {trim3*vddd}
+Rtrim0   tdrv0  trim0  1k
+Rtrim1   tdrv1  trim1  1k
+Rtrim2   tdrv2  trim2  1k
+Rtrim3   tdrv3  trim3  1k
+
+Xdut vin 0 vddd vref vout bias_en amp_en gate_en trim0 trim1 trim2 trim3 lirreg
+Rload    vout   0      {1.2/iload}
+
+.option method=gear rshunt=1e12
+.control
+optran 0 0 0 10n 500u 50u
+op
+let vout_v = v(vout)
+print vout_v
+.endc
