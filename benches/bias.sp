@@ -13,7 +13,7 @@ Renb     bens   bias_en  1k
 Rena     amp_en  0     1k
 Reng     gate_en 0     1k
 
-Xbias  vin 0 vref bon boff itail isink ibuf iceil ilim bgood                lirreg_bias
+Xbias  vin 0 vref bon boff itail isink ibuf iceil ilim ilg bgood            lirreg_bias
 Xsw    vin 0 vddd bias_en amp_en gate_en bgood gate ao vout bon boff aon aoff  lirreg_switches
 
 * ---- next stages: the diodes that take each floor current --------------------
@@ -24,6 +24,7 @@ XMsinkd  nsink  nsink  0      0      sg13_hv_nmos w=4u l=2u ng=2
 XMbuf    ibuf   ibuf   vin    vin    sg13_hv_pmos w=2u l=1u ng=1
 XMceil   iceil  iceil  0      0      sg13_hv_nmos w=1u l=1u ng=1
 XMlim    ilim   ilim   vin    vin    sg13_hv_pmos w=4u l=2u ng=1
+XMlg     ilg    ilg    0      0      sg13_hv_nmos w=2u l=1u ng=1
 Cgate    gate   0      13p
 Cao      ao     0      0.2p
 

@@ -5,7 +5,7 @@
 * top. Below the ceiling the top device only cascodes the mirror; above it the
 * mirror drops into triode and the top device holds the ceiling current.
 
-.subckt lirreg_adaptive VIN VSS SENSE ITAIL ISINK IBUF ICEIL ILIM AO AON AOFF
+.subckt lirreg_adaptive VIN VSS SENSE ITAIL ISINK IBUF ICEIL ILIM ILG AO AON AOFF
 
 * ---- sense diode and ceiling reference ----------------------------------------
 XMAD   SENSE SENSE VSS   VSS   sg13_hv_nmos w=10u l=1u  ng=10   $ 1 um fingers, so every ratio is a finger count
@@ -35,15 +35,18 @@ XMPO   ISINK NP    VIN   VIN   sg13_hv_pmos w=8u  l=1u  ng=1
 XMAB   NB    SENSE VSS   VSS   sg13_hv_nmos w=8u  l=1u  ng=8
 XMCB   IBUF  ICEIL NB    VSS   sg13_hv_nmos w=20u l=1u  ng=2    $ ceiling 20 uA, 80 uA at the pull-up
 
-* ---- current limit near 36 mA: I_sense/10 against 3.6 uA ----------------------
-XMLD   ILIM  ILIM  VIN   VIN   sg13_hv_pmos w=4u  l=2u  ng=1
-XMLP   LIM   ILIM  VIN   VIN   sg13_hv_pmos w=7.2u l=2u ng=1    $ 3.6 uA threshold
-XMLN   LIM   SENSE VSS   VSS   sg13_hv_nmos w=1u  l=1u  ng=1    $ one finger of the sense diode
-XMLO   AO    LIM   VIN   VIN   sg13_hv_pmos w=4u  l=1u  ng=1    $ lifts AO against the amplifier's tail
-XCL    LIM   VIN   cap_cmim    w=36u l=36u                    $ 2 pF, dominant pole of the limit loop
+* ---- current limit near 36 mA: a floor under AO --------------------------------
+* A replica stack sets the lowest AO that keeps the pass gate above the Vsg of
+* 36 mA, and an NMOS follower holds AO there against the amplifier. A follower
+* has no loop of its own, so the limit cannot ring as a sense loop would.
+XMR1   LA    LA    VIN   VIN   sg13_hv_pmos w=1u  l=0.5u ng=1   $ pass finger at 1:5000, 4 uA from ILIM
+XMR2   ILIM  ILIM  LA    LA    sg13_hv_pmos w=3.3u l=0.5u ng=1  $ buffer follower near its density at the limit
+XMR3   ILG   ILG   ILIM  VSS   sg13_hv_nmos w=2u  l=1u  ng=1    $ one Vgs above the floor, 2 uA from ILG
+XMLO   VIN   ILG   AO    VSS   sg13_hv_nmos w=80u l=1u  ng=8    $ follower clamp, XMR3 density at 80 uA
+XCL    ILG   VSS   cap_cmim    w=20u l=20u                    $ 0.6 pF, holds LG through AO steps
 
 * ---- disable ------------------------------------------------------------------
 XMXS   SENSE AOFF  VSS   VSS   sg13_hv_nmos w=1u  l=0.5u ng=1
-XMXL   LIM   AON   VIN   VIN   sg13_hv_pmos w=1u  l=0.5u ng=1
+XMXL   ILG   AOFF  VSS   VSS   sg13_hv_nmos w=1u  l=0.5u ng=1
 XMXC   ICEIL AOFF  VSS   VSS   sg13_hv_nmos w=1u  l=0.5u ng=1
 .ends lirreg_adaptive

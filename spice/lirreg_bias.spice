@@ -5,7 +5,7 @@
 * current-limit reference hold within the resistor's +-10% over corners instead
 * of following mobility as a constant-gm core would in the cold.
 
-.subckt lirreg_bias VIN VSS VREF BON BOFF ITAIL ISINK IBUF ICEIL ILIM BGOOD
+.subckt lirreg_bias VIN VSS VREF BON BOFF ITAIL ISINK IBUF ICEIL ILIM ILG BGOOD
 
 * ---- core: VREF across 300 k, I0 = 2 uA ---------------------------------------
 XMN1   X     G1    VR    VSS   sg13_hv_nmos w=4u  l=1u  ng=1    $ follower of the V-to-I loop
@@ -33,9 +33,10 @@ XMND   ND    ND    VSS   VSS   sg13_hv_nmos w=4u  l=4u  ng=1    $ 2 uA diode
 * ---- floor outputs ------------------------------------------------------------
 XMOT   ITAIL ND    VSS   VSS   sg13_hv_nmos w=2u  l=4u  ng=1    $ sinks 1 uA, tail x4
 XMOB   IBUF  ND    VSS   VSS   sg13_hv_nmos w=4u  l=4u  ng=1    $ sinks 2 uA, pull-up x4
-XMOL   ILIM  ND    VSS   VSS   sg13_hv_nmos w=4u  l=4u  ng=1    $ sinks 2 uA, limit threshold
+XMOL   ILIM  ND    VSS   VSS   sg13_hv_nmos w=15u l=4u  ng=3    $ sinks 7.5 uA, limit replica stack
 XMOS   ISINK X     VIN   VIN   sg13_hv_pmos w=3u  l=2u  ng=1    $ sources 1.5 uA, sinks x2
 XMOC   ICEIL X     VIN   VIN   sg13_hv_pmos w=2u  l=2u  ng=1    $ sources 1 uA, ceiling unit
+XMOG   ILG   X     VIN   VIN   sg13_hv_pmos w=4u  l=2u  ng=1    $ sources 2 uA, limit level shift
 
 * ---- bias good ----------------------------------------------------------------
 XMPG   VBG   X     VIN   VIN   sg13_hv_pmos w=2u  l=2u  ng=1    $ 1 uA copy
