@@ -1,15 +1,15 @@
-* lirreg shorted output, enables static
+* lirreg output held low by a short or a heavy resistive load
 * ------------------------------------------------------------------------------
 * short.sp  --  VIN current with the output held near 0 V
 * ------------------------------------------------------------------------------
 
-.param vdd=3.3 vddd=1.2 en_level={vddd}
+.param vdd=3.3 vddd=1.2 en_level={vddd} rshort=0.1
 .include lirreg_cells.inc
 .include fixture.inc
 .include static_enables.inc
 
 Xdut vin 0 vddd vref vout bias_en amp_en gate_en trim0 trim1 trim2 trim3 lirreg
-Rshort   vout   0      0.1
+Rshort   vout   0      {rshort}
 
 .option method=gear reltol=1e-4
 .save v(vout) i(vsupply)

@@ -24,11 +24,12 @@ Rtrim3   tdrv3  trim3  1k
 
 Xdut vin 0 vddd vref vout bias_en amp_en gate_en trim0 trim1 trim2 trim3 lirreg
 Rload    vout   0      {1.2/iload}
+Cout     vout   nesr   1u
+Resr     nesr   0      20m
 
-.option method=gear rshunt=1e12
+.option method=gear reltol=1e-4
+.save v(vout)
 .control
-optran 0 0 0 10n 500u 50u
-op
-let vout_v = v(vout)
-print vout_v
+tran 200n 300u
+meas tran vout_v avg v(vout) from=280u to=300u
 .endc

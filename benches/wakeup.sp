@@ -34,5 +34,12 @@ print gate_stress_v
 meas tran ready_at when v(ready)=0.6 rise=1
 let ready_us = (ready_at - 20e-6) * 1e6
 print ready_us
+
+* ready must come after the output has settled within 2 %
+meas tran vfinal avg v(vout) from=430u to=440u
+let outside = abs(v(vout) - vfinal) gt 0.02 * vfinal
+let settled_at = vecmax(outside * time)
+let ready_margin_us = (ready_at - settled_at) * 1e6
+print ready_margin_us
 .endc
 .end

@@ -275,7 +275,17 @@ proc measure::loop_margin {frequencies loop} {
     check_frequencies $frequencies $loop
     set phases [unwrapped_phase $loop]
     set start [lindex $phases 0]
-    if {abs($start) >= 90.0} {
+
+    # A loop whose gain at the lowest frequency is below -1 latches and has no
+    # margin. Its phase is counted from -180 deg and the margin is taken at the
+    # lowest phase before crossover, so it comes out at or below 0 deg.
+    set latches 0
+    if {abs($start) >= 150.0 && [cabs [lindex $loop 0]] > 1.0} {
+        set latches 1
+        set shift [expr {$start > 0.0 ? -360.0 : 0.0}]
+        set phases [lmap phase $phases {expr {$phase + $shift}}]
+        set start [lindex $phases 0]
+    } elseif {abs($start) >= 90.0} {
         return -code error [format "T has a phase of %.1f deg at %g Hz, not near 0: the sweep starts too high or T has the wrong sign" \
             $start [lindex $frequencies 0]]
     }
@@ -290,6 +300,11 @@ proc measure::loop_margin {frequencies loop} {
     set before [lindex $phases $index]
     set after [lindex $phases $index+1]
     set phase [expr {$before + $fraction * ($after - $before)}]
+    if {$latches} {
+        foreach earlier [lrange $phases 0 $index] {
+            set phase [expr {min($phase, $earlier)}]
+        }
+    }
     dict create fc_hz $crossover pm_deg [expr {180.0 + $phase}] gain_db $gain
 }
 

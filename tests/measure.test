@@ -278,12 +278,24 @@ test margin-3.2 {below 1 throughout} -body {
     measure::loop_margin {1e3 1e4 1e5} [real_response {0.9 0.5 0.1}]
 } -returnCodes error -match glob -result {|T| never falls through 1*}
 
-test margin-3.3 {T of the wrong sign} -body {
+test margin-3.3 {T of the wrong sign latches: margin at most 0, below the true loop by 180 deg} -body {
+    set frequencies [log_sweep 1.0 1e8 20]
+    set loop [poles_sweep 1000.0 {100.0 2e5} $frequencies]
+    set right [dict get [measure::loop_margin $frequencies $loop] pm_deg]
+    set wrong [dict get [measure::loop_margin $frequencies [lmap value $loop {
+        list [expr {-[lindex $value 0]}] [expr {-[lindex $value 1]}]
+    }]] pm_deg]
+    list [expr {$wrong < 0.0}] [format %.1f [expr {$right - $wrong}]]
+} -result {1 180.0}
+
+test margin-3.6 {phase near 120 deg at the start is no loop gain} -body {
     set frequencies [log_sweep 1.0 1e8 20]
     measure::loop_margin $frequencies [lmap value [poles_sweep 1000.0 {100.0 2e5} $frequencies] {
-        list [expr {-[lindex $value 0]}] [expr {-[lindex $value 1]}]
+        set re [lindex $value 0]
+        set im [lindex $value 1]
+        list [expr {-0.5 * $re - 0.866 * $im}] [expr {0.866 * $re - 0.5 * $im}]
     }]
-} -returnCodes error -match glob -result {T has a phase of 179.4 deg at 1 Hz, not near 0*}
+} -returnCodes error -match glob -result {T has a phase of 119.*}
 
 test margin-3.4 {frequencies out of order} -body {
     measure::loop_margin {1e3 1e5 1e4} [real_response {10.0 1.0 0.1}]

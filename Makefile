@@ -1,0 +1,35 @@
+# ------------------------------------------------------------------------------
+# Makefile  --  build, demo, tests and sign-off of lirreg
+# ------------------------------------------------------------------------------
+
+PYTHON  ?= python3
+CONFIG  := signoff/lirreg.toml
+DEMO    := build/demo
+
+.PHONY: all build demo test signoff clean
+
+all: build
+
+# ---- sequencer for d_cosim ----------------------------------------------------
+build: build/sim/lirreg_sequencer.vvp
+
+build/sim/lirreg_sequencer.vvp: rtl/lirreg_sequencer.sv scripts/build_sequencer.sh
+	bash scripts/build_sequencer.sh
+
+# ---- main job: the regulator waking and regulating at typical ---------------
+demo: build
+	signoff sim $(CONFIG) wakeup --corner tt --out $(DEMO) | tee $(DEMO).log
+	$(PYTHON) scripts/plot_wake.py $(DEMO)/spec/wakeup/tt/wake.dat $(DEMO)/wakeup_tt.png
+	@echo "wake-up plot: $(DEMO)/wakeup_tt.png"
+
+# ---- tests of the project's own measurement code ------------------------------
+test: build
+	tclsh tests/all.tcl
+	$(PYTHON) -m pytest -q tests
+
+# ---- whole sign-off -------------------------------------------------------------
+signoff: build
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
