@@ -1,8 +1,10 @@
 * ------------------------------------------------------------------------------
-* supply_ramp.inc  --  input supply ramping in at vin_at, and logic supply
+* supply_ramp.inc  --  supplies, VIN late when vin_at is set, sequencer
 * ------------------------------------------------------------------------------
 
-Vsupply  vsup   0      PWL(0 0 {vin_at+1n} 0 {vin_at+10u} {vdd})
+* VIN is present from the start unless vin_at is set, then it ramps in 20 us.
+.param vin_start={vin_at > 0 ? 0 : vdd}
+Vsupply  vsup   0      PWL(0 {vin_start} {vin_at+1n} {vin_start} {vin_at+20u} {vdd})
 Rsupply  vsup   vin    50m
 Csupply  vin    0      100n
 Vlogic   vddds  0      {vddd}

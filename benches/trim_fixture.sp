@@ -7,7 +7,10 @@
 
 Vsupply  vsup   0      {vdd}
 Rsupply  vsup   vin    50m
-Vlogic   vddd   0      {vddd}
+Csupply  vin    0      100n
+Vlogic   vddds  0      {vddd}
+Rlogic   vddds  vddd   1
+Clogic   vddd   0      100p
 Vrefsrc  vrefs  0      0.6
 Rref     vrefs  vref   1k
 Renb     vddd   bias_en  1k

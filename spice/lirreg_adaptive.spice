@@ -39,7 +39,7 @@ XMCB   IBUF  ICEIL NB    VSS   sg13_hv_nmos w=20u l=1u  ng=2    $ ceiling 20 uA,
 * A replica stack sets the lowest AO that keeps the pass gate above the Vsg of
 * 36 mA, and an NMOS follower holds AO there against the amplifier. A follower
 * has no loop of its own, so the limit cannot ring as a sense loop would.
-XMR1   LA    LA    VIN   VIN   sg13_hv_pmos w=1u  l=0.5u ng=1   $ pass finger at 1:5000, 6.3 uA from ILIM
+XMR1   LA    LA    VIN   VIN   sg13_hv_pmos w=1u  l=0.5u ng=1   $ pass finger at 1:5000, 7.2 uA from ILIM
 XMR2   ILIM  ILIM  LA    LA    sg13_hv_pmos w=3.3u l=0.5u ng=1  $ buffer follower near its density at the limit
 XMR3   ILG   ILG   ILIM  VSS   sg13_hv_nmos w=2u  l=1u  ng=1    $ one Vgs above the floor, 2 uA from ILG
 XMLO   VIN   ILG   AO    VSS   sg13_hv_nmos w=80u l=1u  ng=8    $ follower clamp, XMR3 density at 80 uA

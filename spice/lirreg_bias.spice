@@ -33,7 +33,7 @@ XMND   ND    ND    VSS   VSS   sg13_hv_nmos w=4u  l=4u  ng=1    $ 2 uA diode
 * ---- floor outputs ------------------------------------------------------------
 XMOT   ITAIL ND    VSS   VSS   sg13_hv_nmos w=2u  l=4u  ng=1    $ sinks 1 uA, tail x4
 XMOB   IBUF  ND    VSS   VSS   sg13_hv_nmos w=4u  l=4u  ng=1    $ sinks 2 uA, pull-up x4
-XMOL   ILIM  ND    VSS   VSS   sg13_hv_nmos w=16.6u l=4u ng=3   $ sinks 8.3 uA, limit replica stack
+XMOL   ILIM  ND    VSS   VSS   sg13_hv_nmos w=18.4u l=4u ng=4   $ sinks 9.2 uA, limit replica stack
 XMOS   ISINK X     VIN   VIN   sg13_hv_pmos w=3u  l=2u  ng=1    $ sources 1.5 uA, sinks x2
 XMOC   ICEIL X     VIN   VIN   sg13_hv_pmos w=2u  l=2u  ng=1    $ sources 1 uA, ceiling unit
 XMOG   ILG   X     VIN   VIN   sg13_hv_pmos w=4u  l=2u  ng=1    $ sources 2 uA, limit level shift
