@@ -14,7 +14,7 @@ Xdut vin 0 vddd vref vout bias_en amp_en gate_en trim0 trim1 trim2 trim3 lirreg
 .save v(vout) i(vsupply)
 
 .control
-tran 100n 400u
+tran 1u 400u
 let iin = -i(vsupply)
 meas tran iavg avg iin from=300u to=400u
 let iq_ua = iavg * 1e6

@@ -14,7 +14,7 @@ Xdut vin 0 vddd vref vout bias_en amp_en gate_en trim0 trim1 trim2 trim3 lirreg
 .save v(vout) v(vin) v(xdut.xcore.gate) i(vsupply)
 
 .control
-tran 100n 300u
+tran 1u 300u
 let iin = -i(vsupply)
 meas tran iavg avg iin from=200u to=300u
 let ipd_ua = iavg * 1e6

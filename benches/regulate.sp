@@ -20,7 +20,7 @@ Bload    vout   0      I = v(iset) * min(1, max(v(vout), 0) / 0.6)
 .save v(vout)
 
 .control
-tran 100n 1.1m
+tran 1u 1.1m
 meas tran v10 find v(vout) at=315u
 meas tran v20 find v(vout) at=515u
 meas tran v01 find v(vout) at=1.09m

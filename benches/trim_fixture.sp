@@ -33,6 +33,6 @@ Resr     nesr   0      20m
 .option method=gear reltol=1e-4
 .save v(vout)
 .control
-tran 200n 300u
+tran 1u 300u
 meas tran vout_v avg v(vout) from=280u to=300u
 .endc

@@ -19,7 +19,7 @@ Bload    vout   0      I = {iload} * min(1, max(v(vout), 0) / 0.6)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 100n 440u
+tran 250n 440u
 wrdata wake.dat v(vout)
 
 * inrush and gate stress, en rises at 20 us

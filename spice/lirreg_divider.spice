@@ -9,7 +9,7 @@
 
 * ---- upper half and its feed-forward capacitor ------------------------------
 XRT    VOUT  VFB   VSS         rhigh w=1u  l=176u
-XCF    VOUT  VFB   cap_cmim    w=10u l=10u                    $ R_top C_ff = R_bot C_in
+XCF    VOUT  VFB   cap_cmim    w=13u l=13u                    $ R_top C_ff = R_bot C_in
 
 * ---- lower half ---------------------------------------------------------------
 XRB    VFB   N3    VSS         rhigh w=1u  l=168u
