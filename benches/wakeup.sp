@@ -14,12 +14,19 @@ Xdut vin 0 vddd vref vout bias_en amp_en gate_en trim0 trim1 trim2 trim3 lirreg
 Bload    vout   0      I = {iload} * min(1, max(v(vout), 0) / 0.6)
 
 .option method=gear reltol=1e-4
+* VIN arriving late turns the HV switches on within a few ns; steps under
+* 100 ns carry the solver through it (at 250 ns it stops near 235 us)
+.csparam vin_late={vin_at}
 .save v(vout) v(vin) v(ready) v(xdut.xcore.gate) i(vsupply)
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 250n 440u
+if vin_late > 0
+  tran 100n 440u
+else
+  tran 250n 440u
+end
 wrdata wake.dat v(vout)
 
 * inrush and gate stress, en rises at 20 us

@@ -10,4 +10,10 @@ The kit draws the length mismatch of an sg13_hv device once per instance, as an 
 
 ## Fix
 
-Each side of the mirror load is now four single-finger instances of the same size, so that the length error of each finger is drawn apart and averages as it does in a drawn device. The same 20 seeds then gave 10.6 mV of sigma. A longer mirror load would lower it further but raises the amplifier's gain and lowers f_a, so it waits for the loop to be re-sized. The remaining spread and its effect on the trimmed output are listed in the pending list where a corner misses the window.
+Three changes, each run on the same 20 seeds with the untrimmed operating point at tt:
+
+- Each side of the mirror load is four single-finger instances of w = 10 um, L = 0.5 um, so that the length error of each finger is drawn apart and averages as it does in a drawn device. Sigma went to 10.6 mV.
+- The input pair went from 20 to 80 um (L = 1 um, 8 fingers), which raises its transconductance against the load's.
+- The folding sinks went to L = 4 um (32 um wide, 16 fingers), so that their length error is a small share of the length.
+
+With all three the sigma was 6.45 mV. In the whole sign-off run at 07:33 (schematic, 20 samples a corner) the untrimmed output ranged from 1.1849 to 1.2156 V and the trimmed output from 1.191 to 1.202 V, inside the window at every corner.
