@@ -13,7 +13,7 @@ XCORE  VIN VSS VDDD VREF VOUT VOUT BIAS_EN AMP_EN GATE_EN TRIM0 TRIM1 TRIM2 TRIM
 XBIAS  VIN VSS VREF BON BOFF ITAIL ISINK IBUF ICEIL ILIM ILG BGOOD      lirreg_bias
 XAMP   VIN VSS VFB VREF AO ITAIL ISINK IBUF AON AOFF                     lirreg_erroramp
 XBUF   VIN VSS AO GATE IBUF AON                                          lirreg_buffer
-XADP   VIN VSS SENSE ITAIL ISINK IBUF ICEIL ILIM ILG AO AON AOFF        lirreg_adaptive
+XADP   VIN VSS VOUT SENSE ITAIL ISINK IBUF ICEIL ILIM ILG AO AON AOFF   lirreg_adaptive
 XPASS  VIN GATE VOUT SENSE                                               lirreg_pass
 XDIV   VSNS VFB VSS TRIM0 TRIM1 TRIM2 TRIM3                              lirreg_divider
 XSW    VIN VSS VDDD BIAS_EN AMP_EN GATE_EN BGOOD GATE AO VOUT BON BOFF AON AOFF  lirreg_switches

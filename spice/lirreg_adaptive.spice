@@ -5,7 +5,7 @@
 * top. Below the ceiling the top device only cascodes the mirror; above it the
 * mirror drops into triode and the top device holds the ceiling current.
 
-.subckt lirreg_adaptive VIN VSS SENSE ITAIL ISINK IBUF ICEIL ILIM ILG AO AON AOFF
+.subckt lirreg_adaptive VIN VSS VOUT SENSE ITAIL ISINK IBUF ICEIL ILIM ILG AO AON AOFF
 
 * ---- sense diode and ceiling reference ----------------------------------------
 XMAD   SENSE SENSE VSS   VSS   sg13_hv_nmos w=10u l=1u  ng=10   $ 1 um fingers, so every ratio is a finger count
@@ -44,6 +44,15 @@ XMR2   ILIM  ILIM  LA    LA    sg13_hv_pmos w=3.3u l=0.5u ng=1  $ buffer followe
 XMR3   ILG   ILG   ILIM  VSS   sg13_hv_nmos w=2u  l=1u  ng=1    $ one Vgs above the floor, 2 uA from ILG
 XMLO   VIN   ILG   AO    VSS   sg13_hv_nmos w=80u l=1u  ng=8    $ follower clamp, XMR3 density at 80 uA
 XCL    ILG   VSS   cap_cmim    w=20u l=20u                    $ 0.6 pF, holds LG through AO steps
+
+* ---- fold-back: 2 of the 7.2 uA in the replica only while VOUT is up ----------
+* The replica diode sits at VDS = Vsg while the shorted pass device sees all of
+* VIN, so channel-length modulation lifts the short current well above the limit
+* set at the output's working voltage. Below about 0.7 V at VOUT the cascode
+* switch drops this share, the replica runs at 5.2 uA and the limit falls to
+* about 0.72 of its value; above it the limit is whole for a heavy wake-up.
+XMFM   NF    ICEIL VSS   VSS   sg13_hv_nmos w=2u  l=1u  ng=2    $ 2 x the 1 uA ceiling unit
+XMFS   ILIM  VOUT  NF    VSS   sg13_hv_nmos w=2u  l=0.5u ng=1   $ switch and cascode, gate on the output
 
 * ---- disable ------------------------------------------------------------------
 XMXS   SENSE AOFF  VSS   VSS   sg13_hv_nmos w=1u  l=0.5u ng=1

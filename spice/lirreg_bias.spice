@@ -23,7 +23,7 @@ XCC    G1    VSS   cap_cmim    w=20u l=20u                    $ 0.6 pF dominant 
 * start-up, off once the core sinks its own current
 XMSW   SUP   BOFF  VIN   VIN   sg13_hv_pmos w=1u  l=0.5u ng=1
 XMSP   SU    VSS   SUP   VIN   sg13_hv_pmos w=0.5u l=40u ng=1   $ weak pull-up, about 0.1 uA
-XMSN   SU    ND    VSS   VSS   sg13_hv_nmos w=2u  l=4u  ng=1    $ 1 uA once running
+XMSN   SU    ND    VSS   VSS   sg13_hv_nmos w=4u  l=1u  ng=1    $ about 8 uA once running, so SU sits near 0 V and XMSU is off
 XMSU   X     SU    VSS   VSS   sg13_hv_nmos w=0.5u l=4u ng=1    $ kicks the core diode
 
 * ---- NMOS side ---------------------------------------------------------------
@@ -33,7 +33,7 @@ XMND   ND    ND    VSS   VSS   sg13_hv_nmos w=4u  l=4u  ng=1    $ 2 uA diode
 * ---- floor outputs ------------------------------------------------------------
 XMOT   ITAIL ND    VSS   VSS   sg13_hv_nmos w=2u  l=4u  ng=1    $ sinks 1 uA, tail x4
 XMOB   IBUF  ND    VSS   VSS   sg13_hv_nmos w=4u  l=4u  ng=1    $ sinks 2 uA, pull-up x4
-XMOL   ILIM  ND    VSS   VSS   sg13_hv_nmos w=18.4u l=4u ng=4   $ sinks 9.2 uA, limit replica stack
+XMOL   ILIM  ND    VSS   VSS   sg13_hv_nmos w=14.4u l=4u ng=4   $ sinks 7.2 uA, limit replica stack; 2 uA more from the fold-back
 XMOS   ISINK X     VIN   VIN   sg13_hv_pmos w=3u  l=2u  ng=1    $ sources 1.5 uA, sinks x2
 XMOC   ICEIL X     VIN   VIN   sg13_hv_pmos w=2u  l=2u  ng=1    $ sources 1 uA, ceiling unit
 XMOG   ILG   X     VIN   VIN   sg13_hv_pmos w=4u  l=2u  ng=1    $ sources 2 uA, limit level shift

@@ -1,0 +1,13 @@
+# Short-circuit current above 50 mA
+
+In the sign-off run at 07:33 (schematic) the VIN current into a shorted output (row short_current, at most 50 mA) was 56.8 mA at tt, 43.3 mA at slow_cold and 62.4 mA at fast_hot, against a limit set near 36 mA.
+
+## Cause
+
+The limit is a floor under the amplifier output, set by a replica stack whose top device is one pass finger run as a diode. The replica therefore sits at VDS = Vsg, about 1 V, while a shorted pass device sees all of VIN. At L = 0.5 um, channel-length modulation over that difference in VDS raised the pass current by 40 to 70% over the replica's scaled current, most at fast_hot with 3.6 V.
+
+## Fix
+
+Fold-back in lirreg_adaptive: 2 of the 7.2 uA in the replica flow through a cascode switch XMFS whose gate is on VOUT. Below about 0.6 V at the output the share drops, the replica runs at 5.2 uA and the limit falls to about 0.72 of its value; from about 0.8 V on the limit is whole, so a 20 mA wake-up still charges the output. The sink in lirreg_bias went from 9.2 to 7.2 uA so that the total is unchanged.
+
+With the fold-back, `signoff sim signoff/lirreg.toml short --corner C` gave 32.5 mA at tt, 28.1 mA at slow_cold and 37.5 mA at fast_hot into 0.1 ohm, with a ripple of at most 10 uA. A ramp of the output from 0 to 1 V at tt (scratch deck) showed the limit at 31.6 mA up to 0.5 V, 40.4 mA at 0.7 V and 43.4 mA at 0.8 V. The slope reaches 66 mS, so a 15 ohm load has two stable points at tt; the short bench now wakes into the load from the off state instead of solving an operating point with everything enabled, which ngspice could not do, and finds the lower one (31.7 mA). Waking into 20 mA at slow_cold, ready still came 128 us after the output settled.
