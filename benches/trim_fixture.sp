@@ -13,9 +13,13 @@ Rlogic   vddds  vddd   1
 Clogic   vddd   0      100p
 Vrefsrc  vrefs  0      0.6
 Rref     vrefs  vref   1k
-Renb     vddd   bias_en  1k
-Rena     vddd   amp_en   1k
-Reng     vddd   gate_en  1k
+
+* Enables rise at 10 us, so the run starts from the off state. An operating
+* point solved with everything on failed for some mismatch seeds.
+Venable  ens    0      PWL(0 0 10u 0 10.01u {vddd})
+Renb     ens    bias_en  1k
+Rena     ens    amp_en   1k
+Reng     ens    gate_en  1k
 Vtrim0   tdrv0  0      {trim0*vddd}
 Vtrim1   tdrv1  0      {trim1*vddd}
 Vtrim2   tdrv2  0      {trim2*vddd}
@@ -30,7 +34,9 @@ Rload    vout   0      {1.2/iload}
 Cout     vout   nesr   1u
 Resr     nesr   0      20m
 
-.option method=gear reltol=1e-4
+* rshunt keeps the fold-back's mid node from floating with the enables off; at
+* some mismatch seeds the operating point went to NaN without it.
+.option method=gear reltol=1e-4 rshunt=1e12
 .save v(vout)
 .control
 tran 1u 300u
