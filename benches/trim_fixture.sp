@@ -34,9 +34,7 @@ Rload    vout   0      {1.2/iload}
 Cout     vout   nesr   1u
 Resr     nesr   0      20m
 
-* rshunt keeps the fold-back's mid node from floating with the enables off; at
-* some mismatch seeds the operating point went to NaN without it.
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4
 .save v(vout)
 .control
 tran 1u 300u

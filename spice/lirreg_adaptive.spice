@@ -58,4 +58,5 @@ XMFS   ILIM  VOUT  NF    VSS   sg13_hv_nmos w=2u  l=0.5u ng=1   $ switch and cas
 XMXS   SENSE AOFF  VSS   VSS   sg13_hv_nmos w=1u  l=0.5u ng=1
 XMXL   ILG   AOFF  VSS   VSS   sg13_hv_nmos w=1u  l=0.5u ng=1
 XMXC   ICEIL AOFF  VSS   VSS   sg13_hv_nmos w=1u  l=0.5u ng=1
+XMXF   NF    AOFF  VSS   VSS   sg13_hv_nmos w=1u  l=0.5u ng=1
 .ends lirreg_adaptive
