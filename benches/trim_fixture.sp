@@ -34,7 +34,10 @@ Rload    vout   0      {1.2/iload}
 Cout     vout   nesr   1u
 Resr     nesr   0      20m
 
-.option method=gear reltol=1e-4
+* With the enables low many nodes are held only by off channels, and at some
+* mismatch seeds the operating point diverged; 1 TOhm to ground at every node
+* lets each seed converge, as in the loop bench.
+.option method=gear reltol=1e-4 rshunt=1e12
 .save v(vout)
 .control
 tran 1u 300u
