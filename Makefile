@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/lirreg.toml
 DEMO    := build/demo
 
-.PHONY: all build demo test signoff clean
+.PHONY: all build layout demo test signoff crossings clean
 
 all: build
 
@@ -15,6 +15,17 @@ build: build/sim/lirreg_sequencer.vvp
 
 build/sim/lirreg_sequencer.vvp: rtl/lirreg_sequencer.sv scripts/build_sequencer.sh
 	bash scripts/build_sequencer.sh
+
+# ---- drawn blocks, each from its Magic script -------------------------------------
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN   := lirreg_erroramp lirreg_buffer lirreg_adaptive
+
+layout: $(DRAWN:%=build/layout/%.mag)
+
+build/layout/%.mag: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
+	test -s $@
 
 # ---- main job: the regulator waking and regulating at typical ---------------
 demo: build
@@ -30,6 +41,10 @@ test: build
 # ---- whole sign-off -------------------------------------------------------------
 signoff: build
 	signoff run $(CONFIG)
+
+# ---- block benches at the crossings, outside CI --------------------------------
+crossings: build
+	tclsh scripts/crossings.tcl
 
 clean:
 	rm -rf build

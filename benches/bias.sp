@@ -44,5 +44,7 @@ let bgood_us = (bgood_at - 10u) * 1e6
 print bgood_us
 let itail_ua = ifinal * 1e6
 print itail_ua
+let bgood_margin_us = bgood_us - settle_us
+print bgood_margin_us
 .endc
 .end

@@ -28,12 +28,12 @@ set wr_singlescale
 set wr_vecnames
 * Gmin and source stepping stall on this circuit, so both operating points
 * come from the transient ramp straight away. reset clears the setting.
-optran 0 0 0 50n 300u 50u
+optran 0 0 0 100n 300u 50u
 ac dec 20 10 100meg
 alterparam vac=0
 alterparam iac=1
 reset
-optran 0 0 0 50n 300u 50u
+optran 0 0 0 100n 300u 50u
 ac dec 20 10 100meg
 let tv = -ac1.v(vout) / ac1.v(vsns)
 let ti = -ac2.i(vret) / ac2.i(vinj)

@@ -18,6 +18,10 @@ Bload    vout   0      I = {iload} * min(1, max(v(vout), 0) / 0.6)
 * 100 ns carry the solver through it (at 250 ns it stops near 235 us)
 .csparam vin_late={vin_at}
 .save v(vout) v(vin) v(ready) v(xdut.xcore.gate) i(vsupply)
+.save v(xdut.xcore.xsw.clamp_off) v(xdut.xcore.xsw.release_n) v(xdut.xcore.bgood)
+.save v(xdut.xcore.xsw.bias_x) v(xdut.xcore.xsw.bias_y) v(xdut.xcore.xsw.gate_x) v(xdut.xcore.xsw.gate_y)
+.save v(xdut.xcore.bon) v(xdut.xcore.boff) v(xdut.xcore.aon) v(xdut.xcore.aoff)
+.save v(xdut.xcore.xbias.bgn) v(xdut.xcore.xbias.su)
 
 .control
 set wr_singlescale
@@ -32,12 +36,7 @@ wrdata wake.dat v(vout)
 * inrush and gate stress, en rises at 20 us
 let iin = -i(vsupply) * 1e3
 meas tran inrush_ma max iin from=20u to=440u
-let vsg = v(vin) - v(xdut.xcore.gate)
-let vgd = v(xdut.xcore.gate) - v(vout)
-meas tran vsg_max max vsg
-meas tran vgd_max max vgd
-let gate_stress_v = max(vsg_max, vgd_max)
-print gate_stress_v
+.include gate_stress.inc
 meas tran ready_at when v(ready)=0.6 rise=1
 let ready_us = (ready_at - 20e-6) * 1e6
 print ready_us

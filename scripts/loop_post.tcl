@@ -5,6 +5,10 @@
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
+# The slow loop through the filtered adaptive shares raises the gain below a
+# few kHz; the amplifier's own pole is read on the plateau above it.
+set plateau_hz 20e3
+
 proc report {name value} {
     puts [format "%s = %.6g" $name $value]
 }
@@ -28,24 +32,30 @@ proc main {arguments} {
 
     # amplifier, when the bench wrote it
     set amplifier [file join $folder amp.dat]
-    set gain {}
+    set dc {}
     if {[file exists $amplifier]} {
         set data [measure::read_wrdata $amplifier]
         if {[dict get $data scale] ne "frequency"} {
             return -code error "amp.dat: scale is [dict get $data scale], not frequency"
         }
-        set gain [measure::corner_frequency [dict get $data x] [measure::vector $data av complex]]
+        set frequencies [dict get $data x]
+        set response [measure::vector $data av complex]
+        set dc [measure::corner_frequency $frequencies $response]
+        set flat [measure::plateau $frequencies $response $::plateau_hz]
     } else {
-        puts stderr "loop_post: no amp.dat in $folder, so a_db and fa_hz are not printed"
+        puts stderr "loop_post: no amp.dat in $folder, so the amplifier figures are not printed"
     }
 
     # figures are printed only once all of them exist
     report pm_deg       [dict get $margin pm_deg]
     report fc_hz        [dict get $margin fc_hz]
     report loop_gain_db [dict get $margin gain_db]
-    if {[llength $gain]} {
-        report a_db  [dict get $gain gain_db]
-        report fa_hz [dict get $gain f3db_hz]
+    if {[llength $dc]} {
+        set ratio [expr {10.0 ** (([dict get $flat gain_db] - [dict get $dc gain_db]) / 20.0)}]
+        report a_dc_db       [dict get $dc gain_db]
+        report a_plateau_db  [dict get $flat gain_db]
+        report fa_hz         [dict get $flat f3db_hz]
+        report adaptive_loop [expr {1.0 - $ratio}]
     }
 }
 

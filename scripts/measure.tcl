@@ -4,7 +4,7 @@
 
 namespace eval measure {
     namespace export read_wrdata vector middlebrook loop_margin corner_frequency \
-        settling extremes
+        plateau settling extremes
 }
 
 # ------------------------------------------------------------------------------
@@ -317,6 +317,36 @@ proc measure::corner_frequency {frequencies response} {
     set crossing [first_fall $frequencies $response [expr {$start / sqrt(2.0)}]]
     if {![llength $crossing]} {
         return -code error [format "the gain never falls 3 dB below %.2f dB up to %g Hz" \
+            $gain [lindex $frequencies end]]
+    }
+    dict create gain_db $gain f3db_hz [lindex $crossing 0]
+}
+
+# Gain at frequency at, read on a plateau above a low-frequency doublet, and
+# the -3 dB frequency above it. The gain is interpolated in dB against log f.
+# Returns a dict: gain_db, f3db_hz.
+proc measure::plateau {frequencies response at} {
+    check_frequencies $frequencies $response
+    if {$at < [lindex $frequencies 0] || $at >= [lindex $frequencies end]} {
+        return -code error [format "plateau frequency %g Hz is outside the sweep (%g to %g Hz)" \
+            $at [lindex $frequencies 0] [lindex $frequencies end]]
+    }
+    set k 0
+    while {[lindex $frequencies $k+1] <= $at} {
+        incr k
+    }
+    set low [lindex $frequencies $k]
+    set high [lindex $frequencies $k+1]
+    set fraction [expr {(log10($at) - log10($low)) / (log10($high) - log10($low))}]
+    set below [decibels [cabs [lindex $response $k]]]
+    set above [decibels [cabs [lindex $response $k+1]]]
+    set gain [expr {$below + $fraction * ($above - $below)}]
+
+    set magnitude [expr {10.0 ** ($gain / 20.0)}]
+    set crossing [first_fall [concat [list $at] [lrange $frequencies $k+1 end]] \
+        [concat [list [list $magnitude 0.0]] [lrange $response $k+1 end]] [expr {$magnitude / sqrt(2.0)}]]
+    if {![llength $crossing]} {
+        return -code error [format "the gain never falls 3 dB below its %.2f dB plateau up to %g Hz" \
             $gain [lindex $frequencies end]]
     }
     dict create gain_db $gain f3db_hz [lindex $crossing 0]

@@ -223,7 +223,7 @@ def arguments(argv):
     parser.add_argument("--top", default="spice/lirreg.spice", help="top-level subcircuit file")
     parser.add_argument("--fixture", default="benches/trim_fixture.sp", help="fixture that prints vout_v")
     parser.add_argument("--target-v", type=float, default=1.200, help="nominal output (V)")
-    parser.add_argument("--aim-offset-mv", type=float, default=3.0, help="aim this far below the target (mV)")
+    parser.add_argument("--aim-offset-mv", type=float, default=0.0, help="aim this far below the target (mV)")
     parser.add_argument("--step-mv", type=float, default=4.0, help="nominal output step per code (mV)")
     parser.add_argument("--confirmations", type=int, default=3, help="most runs to confirm a code")
     parser.add_argument("--ngspice", default="ngspice")

@@ -11,10 +11,10 @@ XCORE  VIN VSS VDDD VREF VOUT VOUT BIAS_EN AMP_EN GATE_EN TRIM0 TRIM1 TRIM2 TRIM
 .subckt lirreg_core VIN VSS VDDD VREF VOUT VSNS BIAS_EN AMP_EN GATE_EN TRIM0 TRIM1 TRIM2 TRIM3
 
 XBIAS  VIN VSS VREF BON BOFF ITAIL ISINK IBUF ICEIL ILIM ILG BGOOD      lirreg_bias
-XAMP   VIN VSS VFB VREF AO ITAIL ISINK IBUF AON AOFF                     lirreg_erroramp
-XBUF   VIN VSS AO GATE IBUF AON                                          lirreg_buffer
+XAMP   VIN VSS VFB VREF AO D1 MG ITAIL ISINK AON AOFF                  lirreg_erroramp
+XBUF   VIN VSS AO GATE IBUF AON D1 MG LA ILIM                            lirreg_buffer
 XADP   VIN VSS VOUT SENSE ITAIL ISINK IBUF ICEIL ILIM ILG AO AON AOFF   lirreg_adaptive
-XPASS  VIN GATE VOUT SENSE                                               lirreg_pass
+XPASS  VIN GATE VOUT SENSE LA                                            lirreg_pass
 XDIV   VSNS VFB VSS TRIM0 TRIM1 TRIM2 TRIM3                              lirreg_divider
 XSW    VIN VSS VDDD BIAS_EN AMP_EN GATE_EN BGOOD GATE AO VOUT BON BOFF AON AOFF  lirreg_switches
 
@@ -24,4 +24,13 @@ CWS    SENSE VSS   50f
 CWT    ITAIL VSS   30f
 CWK    ISINK VSS   30f
 CWB    IBUF  VSS   30f
+CWL    LA    VSS   30f
+
+* Routes between the drawn blocks stay estimated after extraction, which only
+* replaces the wiring inside each block. AO runs from the amplifier past the
+* limit clamp to the follower and the clamp in lirreg_switches.
+CWA    AO    VSS   60f
+CWF    VFB   VSS   50f
+CWD    D1    VSS   20f
+CWM    MG    VSS   20f
 .ends lirreg_core

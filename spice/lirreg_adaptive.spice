@@ -17,32 +17,35 @@ XMCD   ICEIL ICEIL VSS   VSS   sg13_hv_nmos w=1u  l=1u  ng=1    $ 1 uA unit
 * reaches AO through the mirror's imbalance as positive feedback. Filtered, both
 * set the amplifier's operating point and stay out of the loop.
 XRFT   SENSE SF    VSS         rhigh w=0.5u l=1350u           $ 4 M
-XCFT   SF    VSS   cap_cmim    w=58u l=58u                    $ 5 pF
+XCFT1  SF    VSS   cap_cmim    w=29u l=29u                    $ 5 pF in four units
+XCFT2  SF    VSS   cap_cmim    w=29u l=29u
+XCFT3  SF    VSS   cap_cmim    w=29u l=29u
+XCFT4  SF    VSS   cap_cmim    w=29u l=29u
 
 * ---- tail: 2.5 x I_sense into the tail diode, 10 x at the tail -----------------
 XMAT   NT    SF    VSS   VSS   sg13_hv_nmos w=25u l=1u  ng=25
-XMCT   ITAIL ICEIL NT    VSS   sg13_hv_nmos w=20u l=1u  ng=2    $ ceiling 20 uA, 80 uA at the tail
+XMCT   ITAIL ICEIL NT    VSS   sg13_hv_nmos w=20u l=1u  ng=20   $ ceiling 20 uA, 80 uA at the tail
 
 * ---- folding sinks: 3 x I_sense, flipped, 12 x at each sink ------------------
 * Sinks take more than half the tail's share, so the branch current and the
 * mirror's conductance rise with load and hold A near 40 dB at 20 mA.
 XMAS   NS    SF    VSS   VSS   sg13_hv_nmos w=30u l=1u  ng=30
-XMCS   NP    ICEIL NS    VSS   sg13_hv_nmos w=40u l=1u  ng=4    $ ceiling 40 uA, 160 uA per sink
-XMPD   NP    NP    VIN   VIN   sg13_hv_pmos w=8u  l=1u  ng=1
-XMPO   ISINK NP    VIN   VIN   sg13_hv_pmos w=8u  l=1u  ng=1
+XMCS   NP    ICEIL NS    VSS   sg13_hv_nmos w=40u l=1u  ng=40   $ ceiling 40 uA, 160 uA per sink
+XMPD   NP    NP    VIN   VIN   sg13_hv_pmos w=8u  l=1u  ng=4
+XMPO   ISINK NP    VIN   VIN   sg13_hv_pmos w=8u  l=1u  ng=4
 
 * ---- buffer pull-up: 0.8 x I_sense, 3.2 x at the pull-up ----------------------
 XMAB   NB    SENSE VSS   VSS   sg13_hv_nmos w=8u  l=1u  ng=8
-XMCB   IBUF  ICEIL NB    VSS   sg13_hv_nmos w=20u l=1u  ng=2    $ ceiling 20 uA, 80 uA at the pull-up
+XMCB   IBUF  ICEIL NB    VSS   sg13_hv_nmos w=20u l=1u  ng=20   $ ceiling 20 uA, 80 uA at the pull-up
 
 * ---- current limit near 36 mA: a floor under AO --------------------------------
 * A replica stack sets the lowest AO that keeps the pass gate above the Vsg of
 * 36 mA, and an NMOS follower holds AO there against the amplifier. A follower
-* has no loop of its own, so the limit cannot ring as a sense loop would.
-XMR1   LA    LA    VIN   VIN   sg13_hv_pmos w=1u  l=0.5u ng=1   $ pass finger at 1:5000, 7.2 uA from ILIM
-XMR2   ILIM  ILIM  LA    LA    sg13_hv_pmos w=3.3u l=0.5u ng=1  $ buffer follower near its density at the limit
-XMR3   ILG   ILG   ILIM  VSS   sg13_hv_nmos w=2u  l=1u  ng=1    $ one Vgs above the floor, 2 uA from ILG
-XMLO   VIN   ILG   AO    VSS   sg13_hv_nmos w=80u l=1u  ng=8    $ follower clamp, XMR3 density at 80 uA
+* has no loop of its own, so the limit cannot ring as a sense loop would. The
+* pass finger and the follower of the stack sit beside what they copy, in
+* lirreg_pass and lirreg_buffer; ILIM is the foot of the stack.
+XMR3   ILG   ILG   ILIM  VSS   sg13_hv_nmos w=6u  l=1u  ng=3    $ one Vgs above the floor, 2 uA from ILG
+XMLO   VIN   ILG   AO    VSS   sg13_hv_nmos w=80u l=1u  ng=40   $ follower clamp, 2 um fingers as in XMR3
 XCL    ILG   VSS   cap_cmim    w=20u l=20u                    $ 0.6 pF, holds LG through AO steps
 
 * ---- fold-back: 2 of the 7.2 uA in the replica only while VOUT is up ----------

@@ -42,7 +42,13 @@ XMOG   ILG   X     VIN   VIN   sg13_hv_pmos w=4u  l=2u  ng=1    $ sources 2 uA, 
 XMPG   VBG   X     VIN   VIN   sg13_hv_pmos w=2u  l=2u  ng=1    $ 1 uA copy
 XRBG   VBG   VSS   VSS         rhigh w=1u  l=600u             $ 800 k, 0.8 V when running
 XMGL   BGN   X     VIN   VIN   sg13_hv_pmos w=1u  l=8u  ng=1    $ 0.125 uA load
-XMGN   BGN   VBG   VSS   VSS   sg13_hv_nmos w=1u  l=1u  ng=1
+XMGN   BGN   VBG   NG    VSS   sg13_hv_nmos w=1u  l=1u  ng=1
+
+* The start-up kick lifts VBG within tens of ns, long before the floors settle.
+* A quarter of the NMOS diode current discharges 1 pF on BGN, so bias good
+* follows the settled core by several us instead.
+XMGS   NG    ND    VSS   VSS   sg13_hv_nmos w=1u  l=4u  ng=1    $ 0.5 uA, a quarter of XMND
+XCBG   BGN   VSS   cap_cmim    w=26u l=26u                    $ 1 pF
 XMGH   BGN   BON   VIN   VIN   sg13_hv_pmos w=1u  l=0.5u ng=1   $ holds BGOOD low when off
 XMGIP  BGOOD BGN   VIN   VIN   sg13_hv_pmos w=1u  l=0.5u ng=1
 XMGIN  BGOOD BGN   VSS   VSS   sg13_hv_nmos w=1u  l=0.5u ng=1

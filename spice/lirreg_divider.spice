@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 * Trim segments sit at the VSS end, where a thin-oxide switch gated from VDDD
 * has its full Vgs. A closed switch takes its segment out, so a higher code
-* gives a higher output (about 4 mV a code).
+* gives a higher output (3.3 to 3.9 mV a code at typical).
 
 .subckt lirreg_divider VOUT VFB VSS TRIM0 TRIM1 TRIM2 TRIM3
 
@@ -12,10 +12,12 @@ XRT    VOUT  VFB   VSS         rhigh w=1u  l=176u
 XCF    VOUT  VFB   cap_cmim    w=13u l=13u                    $ R_top C_ff = R_bot C_in
 
 * ---- lower half ---------------------------------------------------------------
+* The upper segments are shortened from 8:4:2 so that the switch resistance
+* they trade at each carry leaves every code step within 3.3 to 3.9 mV.
 XRB    VFB   N3    VSS         rhigh w=1u  l=168u
-XR3    N3    N2    VSS         rhigh w=1u  l=9.4u             $ 8 LSB
-XR2    N2    N1    VSS         rhigh w=1u  l=4.7u             $ 4 LSB
-XR1    N1    N0    VSS         rhigh w=2u  l=4.7u             $ 2 LSB
+XR3    N3    N2    VSS         rhigh w=1u  l=8.39u            $ 8 LSB
+XR2    N2    N1    VSS         rhigh w=1u  l=4.18u            $ 4 LSB
+XR1    N1    N0    VSS         rhigh w=2u  l=4.47u            $ 2 LSB
 XR0    N0    VSS   VSS         rhigh w=4u  l=4.7u             $ 1 LSB
 
 * ---- trim switches, 5 um for under 1 mV of drift ------------------------------
@@ -24,6 +26,6 @@ XS2    N2    TRIM2 N1    VSS   sg13_lv_nmos w=5u  l=0.13u ng=1
 XS1    N1    TRIM1 N0    VSS   sg13_lv_nmos w=5u  l=0.13u ng=1
 XS0    N0    TRIM0 VSS   VSS   sg13_lv_nmos w=5u  l=0.13u ng=1
 
-* ---- wire load at the amplifier input -----------------------------------------
-CW1    VFB   VSS   100f
+* ---- wire load inside the divider --------------------------------------------
+CW1    VFB   VSS   30f
 .ends lirreg_divider

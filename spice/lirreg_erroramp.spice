@@ -2,25 +2,96 @@
 * lirreg_erroramp.spice  --  folded-cascode error amplifier, PMOS input
 * ------------------------------------------------------------------------------
 * VFB drives the mirror's reference side, so AO rises with VOUT and the PMOS
-* follower after it closes the loop with the right sign.
+* follower after it closes the loop with the right sign. The mirror gate MG is
+* driven by the replica follower in lirreg_buffer, beside the follower it copies.
 
-.subckt lirreg_erroramp VIN VSS VFB VREF AO ITAIL ISINK IBUF AON AOFF
+.subckt lirreg_erroramp VIN VSS VFB VREF AO D1 MG ITAIL ISINK AON AOFF
 
 * ---- tail, diode fed by the bias floor and the adaptive mirror ------------------
 XMTD   ITAIL ITAIL VIN   VIN   sg13_hv_pmos w=4u  l=1u  ng=1
-XMT    TL    ITAIL VIN   VIN   sg13_hv_pmos w=16u l=1u  ng=2    $ x4 of the diode
+XMT    TL    ITAIL VIN   VIN   sg13_hv_pmos w=16u l=1u  ng=4    $ four diode fingers
 
 * ---- input pair ---------------------------------------------------------------
-XMP1   F1    VFB   TL    VIN   sg13_hv_pmos w=80u l=1u  ng=8    $ wide for gm/I, so sinks and load refer less offset
-XMP2   F2    VREF  TL    VIN   sg13_hv_pmos w=80u l=1u  ng=8
+* Wide for gm/I, so sinks and load refer less offset. The pair, the sinks and
+* the cascodes are written finger by finger, as they are drawn, because the kit
+* draws mismatch once per instance.
+XMP1A  F1    VFB   TL    VIN   sg13_hv_pmos w=10u l=1u   ng=1
+XMP1B  F1    VFB   TL    VIN   sg13_hv_pmos w=10u l=1u   ng=1
+XMP1C  F1    VFB   TL    VIN   sg13_hv_pmos w=10u l=1u   ng=1
+XMP1D  F1    VFB   TL    VIN   sg13_hv_pmos w=10u l=1u   ng=1
+XMP1E  F1    VFB   TL    VIN   sg13_hv_pmos w=10u l=1u   ng=1
+XMP1F  F1    VFB   TL    VIN   sg13_hv_pmos w=10u l=1u   ng=1
+XMP1G  F1    VFB   TL    VIN   sg13_hv_pmos w=10u l=1u   ng=1
+XMP1H  F1    VFB   TL    VIN   sg13_hv_pmos w=10u l=1u   ng=1
+XMP2A  F2    VREF  TL    VIN   sg13_hv_pmos w=10u l=1u   ng=1
+XMP2B  F2    VREF  TL    VIN   sg13_hv_pmos w=10u l=1u   ng=1
+XMP2C  F2    VREF  TL    VIN   sg13_hv_pmos w=10u l=1u   ng=1
+XMP2D  F2    VREF  TL    VIN   sg13_hv_pmos w=10u l=1u   ng=1
+XMP2E  F2    VREF  TL    VIN   sg13_hv_pmos w=10u l=1u   ng=1
+XMP2F  F2    VREF  TL    VIN   sg13_hv_pmos w=10u l=1u   ng=1
+XMP2G  F2    VREF  TL    VIN   sg13_hv_pmos w=10u l=1u   ng=1
+XMP2H  F2    VREF  TL    VIN   sg13_hv_pmos w=10u l=1u   ng=1
 
-* ---- folding sinks and their cascode bias -------------------------------------
-XMCB   ISINK ISINK NS    VSS   sg13_hv_nmos w=1u  l=1u  ng=1    $ stacked diode sets VCN = ISINK
-XMSD   NS    NS    VSS   VSS   sg13_hv_nmos w=8u  l=4u  ng=4
-XMS1   F1    NS    VSS   VSS   sg13_hv_nmos w=32u l=4u  ng=16   $ x4 of the diode, 6 uA floor, area for offset
-XMS2   F2    NS    VSS   VSS   sg13_hv_nmos w=32u l=4u  ng=16
-XMC1   D1    ISINK F1    VSS   sg13_hv_nmos w=8u  l=1u  ng=1
-XMC2   AO    ISINK F2    VSS   sg13_hv_nmos w=8u  l=1u  ng=1
+* ---- folding sinks, sixteen diode fingers each, L for offset --------------------
+XMSD   ISINK ISINK VSS   VSS   sg13_hv_nmos w=8u  l=4u  ng=4
+XMS1A  F1    ISINK VSS   VSS   sg13_hv_nmos w=2u  l=4u   ng=1
+XMS1B  F1    ISINK VSS   VSS   sg13_hv_nmos w=2u  l=4u   ng=1
+XMS1C  F1    ISINK VSS   VSS   sg13_hv_nmos w=2u  l=4u   ng=1
+XMS1D  F1    ISINK VSS   VSS   sg13_hv_nmos w=2u  l=4u   ng=1
+XMS1E  F1    ISINK VSS   VSS   sg13_hv_nmos w=2u  l=4u   ng=1
+XMS1F  F1    ISINK VSS   VSS   sg13_hv_nmos w=2u  l=4u   ng=1
+XMS1G  F1    ISINK VSS   VSS   sg13_hv_nmos w=2u  l=4u   ng=1
+XMS1H  F1    ISINK VSS   VSS   sg13_hv_nmos w=2u  l=4u   ng=1
+XMS1I  F1    ISINK VSS   VSS   sg13_hv_nmos w=2u  l=4u   ng=1
+XMS1J  F1    ISINK VSS   VSS   sg13_hv_nmos w=2u  l=4u   ng=1
+XMS1K  F1    ISINK VSS   VSS   sg13_hv_nmos w=2u  l=4u   ng=1
+XMS1L  F1    ISINK VSS   VSS   sg13_hv_nmos w=2u  l=4u   ng=1
+XMS1M  F1    ISINK VSS   VSS   sg13_hv_nmos w=2u  l=4u   ng=1
+XMS1N  F1    ISINK VSS   VSS   sg13_hv_nmos w=2u  l=4u   ng=1
+XMS1O  F1    ISINK VSS   VSS   sg13_hv_nmos w=2u  l=4u   ng=1
+XMS1P  F1    ISINK VSS   VSS   sg13_hv_nmos w=2u  l=4u   ng=1
+XMS2A  F2    ISINK VSS   VSS   sg13_hv_nmos w=2u  l=4u   ng=1
+XMS2B  F2    ISINK VSS   VSS   sg13_hv_nmos w=2u  l=4u   ng=1
+XMS2C  F2    ISINK VSS   VSS   sg13_hv_nmos w=2u  l=4u   ng=1
+XMS2D  F2    ISINK VSS   VSS   sg13_hv_nmos w=2u  l=4u   ng=1
+XMS2E  F2    ISINK VSS   VSS   sg13_hv_nmos w=2u  l=4u   ng=1
+XMS2F  F2    ISINK VSS   VSS   sg13_hv_nmos w=2u  l=4u   ng=1
+XMS2G  F2    ISINK VSS   VSS   sg13_hv_nmos w=2u  l=4u   ng=1
+XMS2H  F2    ISINK VSS   VSS   sg13_hv_nmos w=2u  l=4u   ng=1
+XMS2I  F2    ISINK VSS   VSS   sg13_hv_nmos w=2u  l=4u   ng=1
+XMS2J  F2    ISINK VSS   VSS   sg13_hv_nmos w=2u  l=4u   ng=1
+XMS2K  F2    ISINK VSS   VSS   sg13_hv_nmos w=2u  l=4u   ng=1
+XMS2L  F2    ISINK VSS   VSS   sg13_hv_nmos w=2u  l=4u   ng=1
+XMS2M  F2    ISINK VSS   VSS   sg13_hv_nmos w=2u  l=4u   ng=1
+XMS2N  F2    ISINK VSS   VSS   sg13_hv_nmos w=2u  l=4u   ng=1
+XMS2O  F2    ISINK VSS   VSS   sg13_hv_nmos w=2u  l=4u   ng=1
+XMS2P  F2    ISINK VSS   VSS   sg13_hv_nmos w=2u  l=4u   ng=1
+XMC1A  D1    VCN   F1    VSS   sg13_hv_nmos w=2u  l=1u   ng=1
+XMC1B  D1    VCN   F1    VSS   sg13_hv_nmos w=2u  l=1u   ng=1
+XMC1C  D1    VCN   F1    VSS   sg13_hv_nmos w=2u  l=1u   ng=1
+XMC1D  D1    VCN   F1    VSS   sg13_hv_nmos w=2u  l=1u   ng=1
+XMC1E  D1    VCN   F1    VSS   sg13_hv_nmos w=2u  l=1u   ng=1
+XMC1F  D1    VCN   F1    VSS   sg13_hv_nmos w=2u  l=1u   ng=1
+XMC1G  D1    VCN   F1    VSS   sg13_hv_nmos w=2u  l=1u   ng=1
+XMC1H  D1    VCN   F1    VSS   sg13_hv_nmos w=2u  l=1u   ng=1
+XMC2A  AO    VCN   F2    VSS   sg13_hv_nmos w=2u  l=1u   ng=1
+XMC2B  AO    VCN   F2    VSS   sg13_hv_nmos w=2u  l=1u   ng=1
+XMC2C  AO    VCN   F2    VSS   sg13_hv_nmos w=2u  l=1u   ng=1
+XMC2D  AO    VCN   F2    VSS   sg13_hv_nmos w=2u  l=1u   ng=1
+XMC2E  AO    VCN   F2    VSS   sg13_hv_nmos w=2u  l=1u   ng=1
+XMC2F  AO    VCN   F2    VSS   sg13_hv_nmos w=2u  l=1u   ng=1
+XMC2G  AO    VCN   F2    VSS   sg13_hv_nmos w=2u  l=1u   ng=1
+XMC2H  AO    VCN   F2    VSS   sg13_hv_nmos w=2u  l=1u   ng=1
+
+* ---- wide-swing cascode bias --------------------------------------------------
+* One sink finger's current, turned round by a PMOS pair, runs a long narrow
+* diode. VCN then tracks the sink current a few hundred mV above a cascode Vgs,
+* so F1 and F2 stay above the sinks' saturation at every load and AO keeps its
+* swing down to about 0.75 V at ss, -40 C, 2.7 V and 20 mA.
+XMQN   NQ    ISINK VSS   VSS   sg13_hv_nmos w=2u  l=4u  ng=1    $ one sink finger
+XMQP   NQ    NQ    VIN   VIN   sg13_hv_pmos w=2u  l=2u  ng=1
+XMQO   VCN   NQ    VIN   VIN   sg13_hv_pmos w=2u  l=2u  ng=1
+XMCB   VCN   VCN   VSS   VSS   sg13_hv_nmos w=0.5u l=4.5u ng=1
 
 * ---- mirror load, short L on purpose: its ro sets A ------------------------
 * Run at the pass device's current density, so that with the replica follower
@@ -37,18 +108,8 @@ XML2B  AO    MG    VIN   VIN   sg13_hv_pmos w=10u l=0.5u ng=1
 XML2C  AO    MG    VIN   VIN   sg13_hv_pmos w=10u l=0.5u ng=1
 XML2D  AO    MG    VIN   VIN   sg13_hv_pmos w=10u l=0.5u ng=1
 
-* replica of the output follower, an eighth of it at the same current density,
-* keeps D1 on AO so the mirror ratio does not move with the adaptive current
-XMRF   VSS   D1    MG    MG    sg13_hv_pmos w=5u  l=0.5u ng=1
-XMRB   MG    IBUF  VIN   VIN   sg13_hv_pmos w=1u  l=1u  ng=1    $ an eighth of the buffer pull-up
-
 * ---- disable ------------------------------------------------------------------
 XMDT   ITAIL AON   VIN   VIN   sg13_hv_pmos w=1u  l=0.5u ng=1
-XMDS   NS    AOFF  VSS   VSS   sg13_hv_nmos w=1u  l=0.5u ng=1
 XMDC   ISINK AOFF  VSS   VSS   sg13_hv_nmos w=1u  l=0.5u ng=1
-
-* ---- wire loads ---------------------------------------------------------------
-CW1    AO    VSS   40f
-CW2    D1    VSS   20f
-CW3    MG    VSS   20f
+XMDV   VCN   AOFF  VSS   VSS   sg13_hv_nmos w=1u  l=0.5u ng=1
 .ends lirreg_erroramp

@@ -315,6 +315,40 @@ test corner-1.2 {flat response has no corner} -body {
     measure::corner_frequency {1e3 1e4 1e5} [real_response {100.0 90.0 80.0}]
 } -returnCodes error -match glob -result {the gain never falls 3 dB below 40.00 dB*}
 
+# Doublet: 500 at DC, pole at 2 kHz and zero at 5.4 kHz, so the plateau is
+# 500 * 2 / 5.4 = 185.2 (45.35 dB); output pole at 700 kHz.
+proc doublet_response {frequency} {
+    set value [measure::cdiv [list 1.0 [expr {$frequency / 5.4e3}]] [list 1.0 [expr {$frequency / 2e3}]]]
+    measure::cmul $value [poles_response 500.0 {7e5} $frequency]
+}
+
+test plateau-1.1 {gain above a doublet, and the pole above it} -body {
+    set frequencies [log_sweep 10 1e8 20]
+    set response [lmap frequency $frequencies {doublet_response $frequency}]
+    set result [measure::plateau $frequencies $response 30e3]
+    list [near [dict get $result gain_db] 45.35 0.15] [near_relative [dict get $result f3db_hz] 7e5 0.03]
+} -result {1 1}
+
+test plateau-1.2 {the DC corner would be the doublet, not the output pole} -body {
+    set frequencies [log_sweep 10 1e8 20]
+    set response [lmap frequency $frequencies {doublet_response $frequency}]
+    set result [measure::corner_frequency $frequencies $response]
+    expr {[dict get $result f3db_hz] < 5e3}
+} -result 1
+
+test plateau-1.3 {plateau read between sweep points} -body {
+    set result [measure::plateau {1e3 1e4 1e5 1e6} [real_response {100.0 100.0 10.0 1.0}] 3e3]
+    list [near [dict get $result gain_db] 40.0 1e-9] [near_relative [dict get $result f3db_hz] 1.413e4 0.01]
+} -result {1 1}
+
+test plateau-2.1 {plateau frequency outside the sweep} -body {
+    measure::plateau {1e3 1e4 1e5} [real_response {100.0 10.0 1.0}] 1e6
+} -returnCodes error -match glob -result {plateau frequency 1e+06 Hz is outside the sweep*}
+
+test plateau-2.2 {no fall above the plateau} -body {
+    measure::plateau {1e3 1e4 1e5} [real_response {10.0 100.0 100.0}] 2e3
+} -returnCodes error -match glob -result {the gain never falls 3 dB below*}
+
 # ------------------------------------------------------------------------------
 # Settling
 # ------------------------------------------------------------------------------
@@ -465,9 +499,11 @@ test loop-1.3 {figures against the closed form} -body {
         [near_relative [dict get $found fc_hz] $low 0.003] \
         [near [dict get $found pm_deg] $margin 0.1] \
         [near [dict get $found loop_gain_db] [expr {20 * log10([measure::cabs [toy_loop 10.0]])}] 0.01] \
-        [near [dict get $found a_db] 60.0 0.01] \
-        [near_relative [dict get $found fa_hz] 1e6 0.003] $errors
-} -result {0 {pm_deg fc_hz loop_gain_db a_db fa_hz} 1 1 1 1 1 {}}
+        [near [dict get $found a_dc_db] 60.0 0.01] \
+        [near [dict get $found a_plateau_db] 60.0 0.01] \
+        [near_relative [dict get $found fa_hz] 1e6 0.003] \
+        [near [dict get $found adaptive_loop] 0.0 0.002] $errors
+} -result {0 {pm_deg fc_hz loop_gain_db a_dc_db a_plateau_db fa_hz adaptive_loop} 1 1 1 1 1 1 1 {}}
 
 test loop-2.1 {without amp.dat: three figures and a note} -body {
     set folder [fresh_folder noamp]
@@ -596,6 +632,58 @@ test settle-2.6 {AC file in place of a transient} -body {
     lassign [run_script settle_post.tcl $folder 1e-6] code output errors
     list $code $output $errors
 } -result {1 {} {settle_post: wake.dat: scale is frequency, not time}}
+
+# ------------------------------------------------------------------------------
+# Load-step settling
+# ------------------------------------------------------------------------------
+
+# 1.2 V, a dip to 1.19 V at 301 us that recovers to 1.198 V with tau 5 us, then
+# a 6 mV rise at 401 us that decays to 1.2 V with tau 20 us. Inside 1 mV after
+# 300 + 1 + 5 ln 8 = 311.40 us and 400 + 1 + 20 ln 6 = 436.83 us.
+proc step_record {folder} {
+    set lines [list "time v(vout)"]
+    for {set k 0} {$k <= 6000} {incr k} {
+        set t [expr {$k * 1e-7}]
+        if {$t < 301e-6} {
+            set v 1.2
+        } elseif {$t < 401e-6} {
+            set v [expr {1.198 - 0.008 * exp(-($t - 301e-6) / 5e-6)}]
+        } else {
+            set v [expr {1.2 + 0.006 * exp(-($t - 401e-6) / 20e-6)}]
+        }
+        lappend lines [format "%.8e %.10e" $t $v]
+    }
+    write_file [file join $folder step.dat] "[join $lines \n]\n"
+}
+
+test step-1.1 {settling after each edge, 11.40 and 36.83 us} -body {
+    set folder [fresh_folder step]
+    step_record $folder
+    lassign [run_script step_post.tcl $folder] code output errors
+    set found [figures $output]
+    list $code [dict keys $found] [near [dict get $found settle_rise_us] 11.40 0.1] \
+        [near [dict get $found settle_fall_us] 36.83 0.1] $errors
+} -result {0 {settle_rise_us settle_fall_us} 1 1 {}}
+
+test step-2.1 {no step.dat} -body {
+    set folder [fresh_folder nostep]
+    lassign [run_script step_post.tcl $folder] code output errors
+    list $code $output [string match {step_post: *step.dat*} $errors]
+} -result {1 {} 1}
+
+test step-2.2 {record without v(vout)} -body {
+    set folder [fresh_folder wrongstep]
+    write_file [file join $folder step.dat] "time v(gate)\n0 1.2\n6e-4 1.2\n"
+    lassign [run_script step_post.tcl $folder] code output errors
+    list $code $output
+} -result {1 {}}
+
+test step-2.3 {record that ends before the second edge settles} -body {
+    set folder [fresh_folder shortstep]
+    write_file [file join $folder step.dat] "time v(vout)\n0 1.2\n3.5e-4 1.19\n"
+    lassign [run_script step_post.tcl $folder] code output errors
+    list $code $output
+} -result {1 {}}
 
 cleanupTests
 file delete -force $scratch
