@@ -11,7 +11,7 @@ DEMO    := build/demo
 all: build
 
 # ---- sequencer for d_cosim ----------------------------------------------------
-build: build/sim/lirreg_sequencer.vvp
+build: build/sim/lirreg_sequencer.vvp layout
 
 build/sim/lirreg_sequencer.vvp: rtl/lirreg_sequencer.sv scripts/build_sequencer.sh
 	bash scripts/build_sequencer.sh
@@ -43,7 +43,7 @@ signoff: build
 	signoff run $(CONFIG)
 
 # ---- block benches at the crossings, outside CI --------------------------------
-crossings: build
+crossings: build layout
 	tclsh scripts/crossings.tcl
 
 clean:

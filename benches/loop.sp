@@ -26,14 +26,22 @@ Iinj     0      node   dc 0 ac {iac}
 .control
 set wr_singlescale
 set wr_vecnames
-* Gmin and source stepping stall on this circuit, so both operating points
-* come from the transient ramp straight away. reset clears the setting.
-optran 0 0 0 100n 300u 50u
+* Gmin and source stepping stall on this circuit, so each operating point is
+* one plain Newton try and then the transient ramp. The ramp alone, with no
+* Newton try, lost the operating point of one slow_cold mismatch sample at
+* 5 mA (doc/failures/loop-operating-point.md). reset clears the setting.
+optran 1 0 0 100n 300u 50u
+op
+* a Newton try can land on another state of the circuit; the row loop_op
+* holds the output at the operating point that the AC runs linearise (the
+* second run differs only in its AC sources, so it finds the same one)
+let vout_op_v = v(vout)
+print vout_op_v
 ac dec 20 10 100meg
 alterparam vac=0
 alterparam iac=1
 reset
-optran 0 0 0 100n 300u 50u
+optran 1 0 0 100n 300u 50u
 ac dec 20 10 100meg
 let tv = -ac1.v(vout) / ac1.v(vsns)
 let ti = -ac2.i(vret) / ac2.i(vinj)

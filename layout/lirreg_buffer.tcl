@@ -13,14 +13,14 @@ set cell lirreg_buffer
 #   key  instance  pcell          w     l     nf  drain  gate   source
 set devices {
     bf   XMBF      sg13_hv_pmos   5     0.5   8   VSS    AO     GATE
-    rf   XMRF      sg13_hv_pmos   5     0.5   1   VSS    D1     MG
+    rf   XMRF      sg13_hv_pmos   5     0.5   4   VSS    D1     MG
     r2   XMR2      sg13_hv_pmos   5     0.5   1   ILIM   ILIM   LA
     bd   XMBD      sg13_hv_pmos   1     1     2   IBUF   IBUF   VIN
     bu   XMBU      sg13_hv_pmos   1     1     8   GATE   IBUF   VIN
     rb   XMRB      sg13_hv_pmos   1     1     1   MG     IBUF   VIN
     bx   XMBX      sg13_hv_pmos   1     0.5   1   IBUF   AON    VIN
     xf   dummy     sg13_hv_pmos   5     0.5   2   GATE   GATE   GATE
-    xm   dummy     sg13_hv_pmos   5     0.5   1   MG     MG     MG
+    xm   dummy     sg13_hv_pmos   5     0.5   2   MG     MG     MG
     xl   dummy     sg13_hv_pmos   5     0.5   1   LA     LA     LA
     xu   dummy     sg13_hv_pmos   1     1     2   VIN    VIN    VIN
 }
@@ -34,7 +34,7 @@ set devices {
 
 #   well      tie    row       pattern
 set wells {
-    mirror    MG     follower  {xm rf}
+    mirror    MG     follower  {xm rf rf rf rf xm}
     follower  GATE   follower  {xf bf bf bf bf bf bf bf bf xf}
     limit     LA     follower  {r2 xl}
     pullup    VIN    pullup    {xu bu bu bu bu bd rb bd bu bu bu bu xu bx}

@@ -280,16 +280,54 @@ def measure(paths, report):
     return figures
 
 
+def netlist_cells(path):
+    """Names of the subcircuits that the netlist in path defines."""
+    path = Path(path)
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise LayoutError(f"{path}: cannot be read ({error.strerror or error})")
+    names = set()
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            names.add(words[1])
+    if not names:
+        raise LayoutError(f"{path}: defines no subcircuit")
+    return names
+
+
+def check_against_netlist(paths, netlist):
+    """Each layout's top cell must be a subcircuit of the netlist whose rows
+    these figures join, so that the rules are measured on the cells simulated."""
+    names = netlist_cells(netlist)
+    for path in paths:
+        _, top = read_layout(path)
+        if top.name not in names:
+            raise LayoutError(f"{path}: top cell {top.name} is not in {netlist}")
+
+
 def main(argv):
-    if len(argv) < 2:
-        print("usage: layout_rules.py LAYOUT.gds [LAYOUT.gds ...]", file=sys.stderr)
+    args = list(argv[1:])
+    netlist = None
+    if args[:1] == ["--netlist"]:
+        if len(args) < 2:
+            args = []
+        else:
+            netlist = args[1]
+            args = args[2:]
+    if not args:
+        print("usage: layout_rules.py [--netlist CELLS.spice] LAYOUT.gds [LAYOUT.gds ...]",
+              file=sys.stderr)
         return 2
 
     def report(line):
         print(line, file=sys.stderr)
 
     try:
-        figures = measure(argv[1:], report)
+        if netlist is not None:
+            check_against_netlist(args, netlist)
+        figures = measure(args, report)
     except LayoutError as error:
         print(f"layout_rules: error: {error}", file=sys.stderr)
         return 2

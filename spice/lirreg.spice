@@ -25,6 +25,7 @@ CWT    ITAIL VSS   30f
 CWK    ISINK VSS   30f
 CWB    IBUF  VSS   30f
 CWL    LA    VSS   30f
+CWBG   BGOOD VSS   10f                                         $ bias to switches
 
 * Routes between the drawn blocks stay estimated after extraction, which only
 * replaces the wiring inside each block. AO runs from the amplifier past the

@@ -22,7 +22,10 @@ XCFT2  SF    VSS   cap_cmim    w=29u l=29u
 XCFT3  SF    VSS   cap_cmim    w=29u l=29u
 XCFT4  SF    VSS   cap_cmim    w=29u l=29u
 
-* ---- tail: 2.5 x I_sense into the tail diode, 10 x at the tail -----------------
+* ---- tail: 25 to 10 fingers into the tail diode, 4 x again at the tail ------
+* The ceiling device above leaves XMAT about 75 mV of Vds, so the ratio reads
+* 1.86 and not 2.5 at tt (row tail_ratio, signoff/lirreg_adaptive.toml; note
+* doc/failures/adaptive-tail-ratio.md). The loop rows are met with it.
 XMAT   NT    SF    VSS   VSS   sg13_hv_nmos w=25u l=1u  ng=25
 XMCT   ITAIL ICEIL NT    VSS   sg13_hv_nmos w=20u l=1u  ng=20   $ ceiling 20 uA, 80 uA at the tail
 

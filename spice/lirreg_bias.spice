@@ -52,6 +52,13 @@ XCBG   BGN   VSS   cap_cmim    w=26u l=26u                    $ 1 pF
 XMGH   BGN   BON   VIN   VIN   sg13_hv_pmos w=1u  l=0.5u ng=1   $ holds BGOOD low when off
 XMGIP  BGOOD BGN   VIN   VIN   sg13_hv_pmos w=1u  l=0.5u ng=1
 XMGIN  BGOOD BGN   VSS   VSS   sg13_hv_nmos w=1u  l=0.5u ng=1
+* Hysteresis: once BGOOD starts to rise it pulls BGN down, so the slow ramp
+* on the 1 pF ends in a sharp edge and the clamp release never sits at mid-rail
+* (a slow edge there stopped the trim bench's transient, note
+* doc/failures/bias-good-edge.md). XMGE opens the feedback at power-down, so
+* XMGH resets BGN.
+XMGF   BGN   BGOOD NGF   VSS   sg13_hv_nmos w=1u  l=1u  ng=1    $ feedback, far stronger than the 0.125 uA load
+XMGE   NGF   BON   VSS   VSS   sg13_hv_nmos w=1u  l=1u  ng=1    $ on only while the bias is on
 
 * ---- power-down ---------------------------------------------------------------
 XMDX   X     BON   VIN   VIN   sg13_hv_pmos w=1u  l=0.5u ng=1

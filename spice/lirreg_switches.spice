@@ -183,5 +183,10 @@ Cwire_clamp clamp_off VSS 10f
 Cwire_bias  bias_y    VSS 2f
 Cwire_amp   amp_y     VSS 2f
 Cwire_gate  gate_y    VSS 2f
+* the release nand's nodes; with no diffusion area in the schematic they had
+* almost no capacitance, and a slow BGOOD edge stopped the transient
+* (doc/failures/bias-good-edge.md)
+Cwire_rels  release_s VSS 2f
+Cwire_reln  release_n VSS 2f
 
 .ends lirreg_switches

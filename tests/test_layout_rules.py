@@ -392,3 +392,43 @@ def test_one_bad_file_among_good_ones_fails(tmp_path):
 
 def test_no_arguments_fails():
     assert_fails(match="usage")
+
+
+# ------------------------------------------------------------------------------
+# The netlist whose rows the figures join
+# ------------------------------------------------------------------------------
+
+def write_netlist(path, *names):
+    path.write_text("* cells\n" + "".join(f".subckt {name} A B\nR1 A B 1k\n.ends {name}\n"
+                                         for name in names))
+    return path
+
+
+def test_layout_in_the_netlist_passes(tmp_path):
+    gds = write_gds(tmp_path / "cell.gds", tie(0.0) + nplus(7.6, 8.6), name="lirreg_cell")
+    netlist = write_netlist(tmp_path / "cells.spice", "other", "lirreg_cell")
+    figures, _ = measure("--netlist", netlist, gds)
+    assert figures["lub_worst_um"] == 8.0   # far edge 8.6 um, tie edge 0.6 um
+
+
+def test_layout_not_in_the_netlist_fails(tmp_path):
+    gds = write_gds(tmp_path / "cell.gds", tie(0.0) + nplus(7.6, 8.6), name="lirreg_cell")
+    netlist = write_netlist(tmp_path / "cells.spice", "lirreg_other")
+    assert_fails("--netlist", netlist, gds, match="not in")
+
+
+def test_missing_netlist_fails(tmp_path):
+    gds = write_gds(tmp_path / "cell.gds", tie(0.0) + nplus(7.6, 8.6), name="lirreg_cell")
+    assert_fails("--netlist", tmp_path / "absent.spice", gds, match="cannot be read")
+
+
+def test_netlist_without_subcircuit_fails(tmp_path):
+    gds = write_gds(tmp_path / "cell.gds", tie(0.0) + nplus(7.6, 8.6), name="lirreg_cell")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* nothing here\nR1 a b 1k\n")
+    assert_fails("--netlist", netlist, gds, match="no subcircuit")
+
+
+def test_netlist_option_without_layout_fails(tmp_path):
+    netlist = write_netlist(tmp_path / "cells.spice", "lirreg_cell")
+    assert_fails("--netlist", netlist, match="usage")

@@ -241,13 +241,13 @@ def test_routine_on_standin(tmp_path):
     found = figures(done.stdout)
     assert [name for name, _ in found] == ["vout_untrimmed_v", "code"] + ["vout_trimmed_v"] * 3
     assert found[0][1] == pytest.approx(standin_vout(27, 3.3, 1.2, 8, 10e-3), abs=2e-6)
-    assert found[1][1] == 12
+    assert found[1][1] == 13   # 1.20085 V, nearest to the 1.2 V aim
     for (_, value), load in zip(found[2:], (0.1e-3, 10e-3, 20e-3)):
-        assert value == pytest.approx(standin_vout(-40, 2.7, 1.08, 12, load), abs=2e-6)
+        assert value == pytest.approx(standin_vout(-40, 2.7, 1.08, 13, load), abs=2e-6)
 
     run = tmp_path / "run"
     assert sorted(path.name for path in run.glob("*.sp")) == [
-        "confirm_code12.sp", "corner_0.1mA.sp", "corner_10mA.sp", "corner_20mA.sp", "untrimmed.sp"]
+        "confirm_code13.sp", "corner_0.1mA.sp", "corner_10mA.sp", "corner_20mA.sp", "untrimmed.sp"]
     assert (run / ".spiceinit").read_text().splitlines() == ["set ng_nomodcheck", "set num_threads=1"]
     assert str(tmp_path / "header.spice") in (run / "corner_10mA.sp").read_text()
 

@@ -1,0 +1,16 @@
+# Trim runs stopped at the clamp release
+
+In the first whole sign-off run with the drawn blocks extracted (signoff run signoff/lirreg.toml, work tree on commit 7513841), 19 of the 60 trim runs gave no value: ngspice stopped with "Timestep too small ... trouble with node vin" between 16.8 and 21.3 us, 7 to 11 us after the fixture raised the enables. Before bias good was qualified on settled bias (finding C4) every trim run had finished.
+
+## Cause
+
+Qualifying bias good on the settled core (0.5 uA into 1 pF on BGN) made BGN a ramp of about 0.5 V/us, and the single inverter after it took about a microsecond to cross, so BGOOD and the clamp-release nand sat near mid-rail for that long. Every failed run stopped inside that window. Run by hand, one failing deck finished with steps of at most 100 ns, and stopped again at 1 us steps; the nand's inner nodes had no capacitance in the schematic, which has no diffusion areas.
+
+## Fix
+
+- lirreg_bias: bias good has hysteresis. Once BGOOD starts to rise, XMGF pulls BGN down, so the edge is sharp (about 0.1 us in a hand run at tt against about 1 us before); XMGE opens that path while the bias is off, so XMGH still resets BGN at power-down.
+- lirreg_switches and lirreg.spice: wire estimates on the release nand's nodes (2 fF each) and on BGOOD between the blocks (10 fF).
+- The trim fixture sets gmin to 100 pS. With the two circuit changes, 2 of 20 trim runs at tt still stopped the same way; with gmin at 100 pS all five failing decks kept from two trim runs at tt finished, and the one also run at 100 ns steps gave the same output to 1 uV. A raised gmin with the trapezoidal rule left one of the five failing.
+- The trim fixture raises the enables in the sequencer's order and spacing (bias, the amplifier 16 us later, the gate 8 us after that) instead of all three at once. With gmin alone, 3 of 20 trim runs at slow_cold still stopped at the release; with the staggered enables all three of those decks finished. In the product the sequencer always gives that order, so the fixture's earlier wake, with the clamp released by bias good itself, was a case the circuit never meets.
+
+The rows bias_good_order and bias_settle hold bias good against the tail floor at every corner.
