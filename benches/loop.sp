@@ -22,26 +22,20 @@ Vret     vout   node   dc 0
 Vinj     node   vsns   dc 0 ac {vac}
 Iinj     0      node   dc 0 ac {iac}
 
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=trap reltol=1e-4 rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames
-* Gmin and source stepping stall on this circuit, so each operating point is
-* one plain Newton try and then the transient ramp. The ramp alone, with no
-* Newton try, lost the operating point of one slow_cold mismatch sample at
+* Gmin and source stepping stall on this circuit, so both operating points
+* come from the transient ramp straight away, by the trapezoidal rule: with
+* Gear the ramp lost the operating point of one slow_cold mismatch sample at
 * 5 mA (doc/failures/loop-operating-point.md). reset clears the setting.
-optran 1 0 0 100n 300u 50u
-op
-* a Newton try can land on another state of the circuit; the row loop_op
-* holds the output at the operating point that the AC runs linearise (the
-* second run differs only in its AC sources, so it finds the same one)
-let vout_op_v = v(vout)
-print vout_op_v
+optran 0 0 0 100n 300u 50u
 ac dec 20 10 100meg
 alterparam vac=0
 alterparam iac=1
 reset
-optran 1 0 0 100n 300u 50u
+optran 0 0 0 100n 300u 50u
 ac dec 20 10 100meg
 let tv = -ac1.v(vout) / ac1.v(vsns)
 let ti = -ac2.i(vret) / ac2.i(vinj)

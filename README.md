@@ -55,18 +55,18 @@ The following table is signoff's spec/table.md from the sign-off run inside .ci/
 
 ## Tools
 
-The project needs ngspice 45 with the IHP SG13G2 PDK under PDK_ROOT, Icarus Verilog, Tcl 8.6, Python 3 with pytest and matplotlib, and the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository. Only the last line of `signoff run`, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that every item that fails is listed in signoff/pending.
+The project needs ngspice 45 with the IHP SG13G2 PDK under PDK_ROOT, Magic (the drawn blocks are built by `make layout`), Icarus Verilog, Tcl 8.6, Python 3 with pytest, matplotlib and KLayout's Python module (the project's own rule script), and the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository. Only the last line of `signoff run`, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that every item that fails is listed in signoff/pending.
 
 ## Set-up
 
 Two commands do all the set-up on a fresh machine. The first runs the main job, the whole regulator waking at typical with the sequencer acting, and prints VOUT and the wake time and writes a PNG of the wake-up (build/demo/wakeup_tt.png). The second passes the tests of the project's own measurement code.
 
 ```
-python3 -m pip install matplotlib pytest && make demo
+python3 -m pip install matplotlib pytest klayout && make demo
 make test
 ```
 
-CI runs `bash .ci/run`, which installs what it uses, builds the sequencer, runs `make test`, runs `signoff run` whole on each configuration in signoff/ and prints signoff/pending.
+CI runs `bash .ci/run`, which installs what it uses, builds the sequencer and the three drawn blocks (`make build`), runs `make test`, runs `signoff run` whole on each configuration in signoff/ and prints signoff/pending.
 
 ## Layout of the repository
 
@@ -75,6 +75,8 @@ The following table lists where each part lives.
 | Folder | Content |
 |---|---|
 | spice/ | one hand-written subcircuit per block, and lirreg.spice, which wires them |
+| layout/ | one Magic script per drawn block (error amplifier, buffer, adaptive mirror), run by `make layout` into build/layout/ |
+| crossings/ | configuration of `make crossings`, outside CI |
 | rtl/ | lirreg_sequencer.sv |
 | benches/ | ngspice benches run by the sign-off |
 | scripts/ | measurement post-scripts (Tcl), trim routine (Python), sequencer build, plot |

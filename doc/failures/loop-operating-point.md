@@ -4,8 +4,10 @@ With the error amplifier's fingers written one instance each, `signoff sim signo
 
 ## Cause
 
-The loop bench took its operating point from ngspice's transient ramp alone (optran 0 0 0 100n 300u 50u), because gmin and source stepping stall on the whole regulator (note Operating point of the whole regulator). The ramp is a wake-up without the sequencer, with every enable already high, and on that sample its time step collapsed in the start-up. The same deck run by hand with steps of 50 or 200 ns, or with the trapezoidal rule in place of Gear, found the operating point, so the failure is the ramp's, not the circuit's: the other nine samples and every nominal load at the corner converged.
+The loop bench took its operating point from ngspice's transient ramp alone (optran 0 0 0 100n 300u 50u, Gear), because gmin and source stepping stall on the whole regulator (note Operating point of the whole regulator). The ramp is a wake-up without the sequencer, with every enable already high, and on that sample its time step collapsed in the start-up. The same deck run by hand with steps of 50 or 200 ns, or with the trapezoidal rule in place of Gear, found the operating point, so the failure is the ramp's, not the circuit's: the other nine samples and every nominal load at the corner converged.
 
 ## Fix
 
-Each AC run of the loop bench now starts with one plain Newton try and falls back to the same ramp (optran 1 0 0 100n 300u 50u); run by hand on the failing sample it converged to the same operating point as the 200 ns ramp (f_g 7.13 MHz in both). Because a Newton try can land on another state of a circuit with several regenerative loops, the bench prints the output voltage at its operating point (vout_op_v), and the own row loop_op holds it between 1.1 and 1.3 V at every corner and load.
+The ramp now integrates by the trapezoidal rule (the AC runs do not depend on the method). Run by hand, the failing sample then gave a loop with |T| about 2.8e4 at 10 Hz, and tt at 5 mA gave the same injection ratios as before to five digits.
+
+A plain Newton try ahead of the ramp (optran 1 0 0 ...) was tried first and dropped: with an `op` command ahead of the first AC run to print the output, the first injection's ratio came out near 4.5e-4 at every load of a whole sign-off run (the AC run had linearised another state), and an `op` after the AC runs found the output at 0 V. Without a print of the output there is no check that a Newton try kept the regulating state, so the bench keeps the ramp, which is a wake-up and ends in that state.
