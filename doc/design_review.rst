@@ -110,3 +110,78 @@ The three cases of the second review were each run on the circuit as it stood. T
 -----------
 
 Between 20 and 40 mA the ceilings freeze the amplifier and gate poles while the crossover still rises. No loop run at 30 mA has been made yet. Ready follows a count and cannot see VIN, so the datasheet requires VIN before enable.
+
+5 Review of the first cut
+-------------------------
+
+The review of the first cut raised findings C1 to C11 from its netlists, benches and one whole sign-off run. Each is given below with its severity, the fix or the reason for none, and the row or run that now covers it. In every run named here the error amplifier, buffer and adaptive mirror are simulated from their extracted layouts and every other block from its schematic. The runs are:
+
+- run A: `signoff run signoff/lirreg.toml` started at 18:59 UTC on 2026-12-24 on the work tree of commit 7513841 with the mirror-gate replica at four fingers (committed in 7c8409e). It differs from the circuit of 3041276 only in bias good, which had no hysteresis yet, and in the wire estimates of the clamp release, so its figures stand for the rows that do not wake the regulator.
+- run B: `signoff sim signoff/lirreg.toml loop --corner slow_cold`, started at about 18:50 UTC on the same work tree, before the loop bench moved to the trapezoidal ramp.
+- run D: `signoff run signoff/lirreg.toml` started at 20:43 UTC on the work tree committed as 7c8409e and stopped by hand before its end; its wake-up and power-down runs had finished.
+- run C: the sign-off run inside .ci/run on a fresh clone of commit 3041276, started at 21:49 UTC; the figures below were read from its run folders (trim, loop, bias, supply rejection) while it was still running.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 12 33 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Row or run, figure
+   * - C1
+     - Folding cascodes biased by a stacked diode, 40 and 58 mV of Vds at slow_cold, 2.7 V and 20 mA; gain 30.6 dB there.
+     - eats margin, misses the topology
+     - Wide-swing cascode bias of its own in lirreg_erroramp (design failure note Folding cascodes in triode at 2.7 V and 20 mA).
+     - run A at slow_cold, 2.7 V, 20 mA: pass Vsg 1.058 V (at most 1.15), follower Vsg 0.876 V (at most 0.9), AO 0.764 V (at least 0.4), smaller cascode Vds 0.239 V (at least 0.2)
+   * - C2
+     - Phase-margin loads miss the worst load between 1 and 20 mA.
+     - eats margin
+     - Loop re-run at 3, 5 and 10 mA at every corner; the 0.2 to 5 mA step as its own rows.
+     - phase_margin_mid in run B at slow_cold: 51.9 deg at 3 mA, 52.0 at 5 mA, 53.0 at 10 mA (at least 45); the other corners were not finished in a run of this circuit when this was written. undershoot_mid 3.86 to 5.25 mV, overshoot_mid 2.15 to 3.13 mV (run A, every corner)
+   * - C3
+     - Slow positive loop through the filtered tail and sink shares, moved by mismatch.
+     - eats margin, misleads the loop figures
+     - Bounded, not removed: the loop bench prints the DC and plateau gains apart and f_a from the plateau, and the slow loop's gain 1 - A_plateau/A_DC is a row (at most 0.8). A mismatch sample at 5 mA, slow_cold, first reached 0.98 with 7 deg of margin; the amplifier's pair, sinks and cascodes were written finger by finger as drawn (the kit draws mismatch once per instance) and the mirror-gate replica was widened to four follower fingers (0.60 to 0.42 nominal at slow_cold, 5 mA). The step bench prints its settling time to 1 mV after each edge.
+     - run B, 1 mA over 5 samples: phase margin 52.9 to 58.2 deg, slow-loop gain 0.06 to 0.75 (at most 0.8); nominal 0.42 at 5 mA. At 5 mA, sample 1 lost its operating point in run B (design failure note Loop bench losing its operating point on one mismatch sample); the 5 mA samples have no figure yet in a finished run
+   * - C4
+     - Bias good rises on the start-up kick, before the tail floor settles.
+     - eats margin of an unsafe case
+     - Bias good qualified on the settled core: a quarter of the NMOS diode current discharges 1 pF, with hysteresis at the end of the ramp (design failure note Trim runs stopped at the clamp release).
+     - run C: bias good 5.61 us (tt), 5.28 us (slow_cold) and 9.06 us (fast_hot) after the tail floor is within 5 % (at least 0)
+   * - C5
+     - Many sg13_hv gates hold the full VIN, and more, while on or off.
+     - reliability, no row
+     - The wakeup and powerdown benches print the largest gate voltage of each group; none could be cascoded in this release, and the datasheet lists them by group (section 3). The start-up capacitors and the level-shifter latches are bootstrapped above VIN during the wake-up.
+     - run D (fast_hot, 3.6 V): largest gate voltage 3.62 V (pass), 4.13 V (level-shifter latches), 4.30 V (start-up node); all groups in datasheet section 3
+   * - C6
+     - Short row holds the output near 0 V only; 15 Ohm at fast_hot 1.7 mA under the limit; replica never run with mismatch.
+     - eats margin
+     - short_current at 0.1, 15 and 25 Ohm at every corner and 15 Ohm over 10 mismatch samples at fast_hot. The replica stays one 1 um finger in lirreg_pass, beside the pass device: a whole 5 um finger at the same current density needs 36 uA through the replica, which breaks the 60 uA quiescent budget. The datasheet states the measured range.
+     - run A: short_current 26.9 to 47.8 mA over 0.1, 15 and 25 Ohm and every corner, worst at fast_hot, 15 Ohm (at most 50); over 10 mismatch samples at fast_hot 35.0 to 48.4 mA; limit_ripple at most 0.30 mA (at most 2)
+   * - C7
+     - No top-level routing estimate on AO and VFB.
+     - blocks the extracted re-simulation
+     - Top-level estimates between blocks in lirreg.spice (AO 60 fF, VFB 50 fF, D1 and MG 20 fF each); the drawn blocks carry none of their own.
+     - run C, phase_margin at 0.1, 1 and 20 mA, every corner: 55.5 to 90.1 deg, worst at slow_cold, 1 mA (at least 45)
+   * - C8
+     - Replicas drawn apart from what they copy; ratios of unequal fingers.
+     - blocks the layout
+     - Every adaptive ratio a count of equal unit fingers; the mirror-gate and limit replicas of the follower drawn beside it in lirreg_buffer; the limit's pass replica in lirreg_pass. The adaptive tail reads 1.86 and not 2.5 of its finger count (design failure note Adaptive tail ratio below its finger count).
+     - LVS of the three analog configurations; tail_ratio in signoff/lirreg_adaptive.toml
+   * - C9
+     - Trim step 3.45 to 3.5 mV, 6.0 mV at the 7 to 8 carry.
+     - minor
+     - Upper segments shortened from the binary lengths (design failure note Trim step and the 7 to 8 carry).
+     - `signoff sim signoff/lirreg.toml trim_steps --corner tt` on the work tree of 7c8409e: 3.29 to 3.90 mV a code, monotonic (2 to 6)
+   * - C10
+     - Static load regulation is most of the undershoot, so the model's agreement must carry it.
+     - blocks the model
+     - Open: the Verilog-A model comes with issue 7.
+     - model_agreement, in signoff/pending
+   * - C11
+     - Trim routine aims 3 mV below 1.2 V.
+     - minor
+     - Aims at 1.2 V now that the step is even.
+     - run C: 1.1893 to 1.2064 V over 20 samples, three loads and three corners (1.185 to 1.215)

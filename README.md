@@ -21,7 +21,7 @@ VREF>| bias |-->| erroramp  |-->| buffer  |-->| pass  1000  |--+------- VOUT --+
 
 ## Results
 
-The following table is signoff's spec/table.md from the sign-off run inside .ci/run on a fresh clone of commit 04b8a8d, started at 15:02 on 2026-12-24, copied without change. Every figure in it comes from the schematic; nothing has been drawn or extracted yet.
+The following table is signoff's spec/table.md from the sign-off run inside .ci/run on a fresh clone of commit 04b8a8d, started at 15:02 on 2026-12-24, copied without change. Every figure in it comes from the schematic, before the error amplifier, buffer and adaptive mirror were drawn. Figures with those blocks extracted are in doc/design_review.rst, section 5, each with its run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -2,9 +2,9 @@
 
 ## 1 Description
 
-lirreg is a linear regulator macro on IHP SG13G2 for a switchable 1.2 V microcontroller core domain. It runs from 2.7 to 3.6 V on VIN and delivers 1.2 V at 0.1 to 20 mA into an off-chip 1 uF capacitor with 20 mOhm ESR, from -40 to 105 C. The output pole is dominant. A 1:1000 sense device beside the 5 mm sg13_hv PMOS pass device feeds load-tracking bias to the folded-cascode error amplifier and to the PMOS source follower that drives the pass gate, so the amplifier and gate poles rise with the crossover as the load grows. The output is trimmed in 4.5 mV steps by a 4-bit code. A sequencer on the always-on VDDD supply wakes the bias, the amplifier and the pass gate in order and then asserts ready.
+lirreg is a linear regulator macro on IHP SG13G2 for a switchable 1.2 V microcontroller core domain. It runs from 2.7 to 3.6 V on VIN and delivers 1.2 V at 0.1 to 20 mA into an off-chip 1 uF capacitor with 20 mOhm ESR, from -40 to 105 C. The output pole is dominant. A 1:1000 sense device beside the 5 mm sg13_hv PMOS pass device feeds load-tracking bias to the folded-cascode error amplifier and to the PMOS source follower that drives the pass gate, so the amplifier and gate poles rise with the crossover as the load grows. The output is trimmed in steps of 3.3 to 3.9 mV by a 4-bit code. A sequencer on the always-on VDDD supply wakes the bias, the amplifier and the pass gate in order and then asserts ready.
 
-Every figure in this datasheet comes from a simulation of the schematic (transistors, kit models, estimated wire loads) in the sign-off run named in section 6. No part of the macro has been drawn or extracted yet, and no figure here comes from the model.
+The error amplifier, the gate buffer and the adaptive mirror are drawn in Magic from the kit's PCells (layout/), and every figure in this datasheet comes from a simulation in which those three blocks are their extracted layouts and every other block is its schematic (transistors, kit models, estimated wire loads between blocks), in the sign-off run named with each table. No figure here comes from the model, which is not built yet.
 
 ## 2 Pins
 
@@ -47,11 +47,23 @@ The conditions under which the figures of section 4 hold are given in the follow
 
 VIN must be present before en is asserted. Ready follows a fixed count and cannot see VIN, so a late VIN would give a ready with the output still low. The output stays bounded in that case (section 5.3), but the core must not be released on ready alone.
 
-With VIN at 3.6 V the sg13_hv gates of the pass device, the clamps and the level shifters see up to 3.6 V, above their 3.3 V rating. The macro is specified for this range, and the lifetime at the top of the VIN range must be taken from the kit's reliability rules.
+Many sg13_hv gates hold the full VIN across their oxide, above the devices' 3.3 V rating at the top of the VIN range, and two groups are lifted above VIN during the wake-up. The wake-up and power-down benches print the largest gate voltage of each group against either rail over the run. The following table gives them from the sign-off run started at 20:43 UTC on 2026-12-24 on the work tree committed as 7c8409e, stopped by hand before its end once its wake-up and power-down runs had finished (wake-up at 10 mA; the error amplifier, buffer and adaptive mirror extracted, the other blocks schematic); power-down is run at fast_hot only. None of these groups is cascoded or re-referenced in this release, so the lifetime at the top of the VIN range must be taken from the kit's reliability rules.
+
+| Group | Devices | slow_cold, 2.7 V | tt, 3.3 V | fast_hot, 3.6 V | Power-down, fast_hot |
+|---|---|---|---|---|---|
+| pass | pass device and sense device, gate to VIN or to VOUT | 2.72 V | 3.32 V | 3.62 V | 3.60 V |
+| clamp | pass-gate and amplifier-output clamps and their driver | 2.70 V | 3.30 V | 3.60 V | 3.60 V |
+| release | release nand, bias-good inverter output | 2.71 V | 3.30 V | 3.60 V | 3.60 V |
+| shifter | level-shifter latches and their pull-downs | 3.20 V | 3.84 V | 4.13 V | 3.60 V |
+| enables | enable inverters in the VIN domain (BON, BOFF, AON, AOFF) | 2.73 V | 3.33 V | 3.62 V | 3.60 V |
+| bias good | bias-good sense node and inverter input | 2.70 V | 3.30 V | 3.60 V | 3.60 V |
+| start-up | bias start-up kick node and its pull-up | 3.47 V | 4.06 V | 4.30 V | 3.60 V |
+
+The shifter and start-up groups exceed VIN during the wake-up. Both hold capacitors to VIN (the latches' start-up capacitors, the start-up kick's); which coupling lifts them, and for how long, was not analysed in this release.
 
 ## 4 Electrical characteristics
 
-The following table is signoff's spec/table.md from the sign-off run inside .ci/run on a fresh clone of commit 04b8a8d, started at 15:02 on 2026-12-24, copied without change. Each row gives its limit, the worst value over the corners it runs at and where that value was found. All figures come from the schematic.
+The following table is signoff's spec/table.md from the sign-off run inside .ci/run on a fresh clone of commit 04b8a8d, started at 15:02 on 2026-12-24, copied without change. Each row gives its limit, the worst value over the corners it runs at and where that value was found. All figures come from the schematic. It predates the drawn blocks and the repairs of the first cut's review; the figures of the current circuit, with the three drawn blocks extracted, are in the design review (section 5 of doc/design_review.rst, with the runs that made them), and this table is replaced by the next whole CI run's.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -100,11 +112,11 @@ The pass-gate clamp is released only once the bias reports good in the VIN domai
 
 ### 5.2 Trim
 
-A higher TRIM code gives a higher output, about 4.5 mV a code, and code 8 is the middle of the range. The code is chosen once at 27 C, 3.3 V and 10 mA from the untrimmed output (scripts/trim.py) and then held over temperature, supply and load.
+A higher TRIM code gives a higher output, and code 8 is the middle of the range. The trim_steps bench (the divider with its switches, loaded by the amplifier's input device) gave steps of 3.29 to 3.90 mV a code at tt, every code monotonic, and 53.8 mV over the whole range (`signoff sim signoff/lirreg.toml trim_steps --corner tt` on the work tree of commit 7c8409e); the row trim_step holds every step between 2 and 6 mV at every corner. The code is chosen once at 27 C, 3.3 V and 10 mA from the untrimmed output (scripts/trim.py), aimed at 1.2 V, and then held over temperature, supply and load.
 
 ### 5.3 Current limit and short circuit
 
-The amplifier output has a floor set by a replica of one pass finger, designed to hold the pass current near 36 mA with the output in regulation. Below about 0.6 V at VOUT the replica current drops from 7.2 to 5.2 uA and the limit folds back, so a shorted output draws less than a working one (section 4, VIN current into a shorted output). With a resistive overload near 15 Ohm the output can rest at either side of the fold-back, and waking into such a load finds the lower one.
+The amplifier output has a floor set by a replica of the pass device (a 1 um finger beside it in lirreg_pass and a follower finger beside the buffer's follower), designed to hold the pass current near 36 mA with the output in regulation. Measured into 0.1, 15 and 25 Ohm, the VIN current was 26.9 to 47.8 mA over the three corners, and 35.0 to 48.4 mA into 15 Ohm over 10 mismatch samples at fast_hot (sign-off run started at 18:59 UTC on 2026-12-24 on the work tree of commit 7513841; the three drawn blocks extracted). Below about 0.6 V at VOUT the replica current drops from 7.2 to 5.2 uA and the limit folds back, so a shorted output draws less than a working one (section 4, VIN current into a shorted output). With a resistive overload near 15 Ohm the output can rest at either side of the fold-back, and waking into such a load finds the lower one.
 
 ### 5.4 Power-down
 
@@ -112,4 +124,4 @@ With GATE_EN, AMP_EN and BIAS_EN low the pass gate and the amplifier output are 
 
 ## 6 Verification
 
-The figures of section 4 come from the sign-off run inside .ci/run on a fresh clone of commit 04b8a8d, started at 15:02 on 2026-12-24, which ended SIGNOFF OPEN: every item that failed stands in signoff/pending. The Verilog-A model, the sequencer's own bench, reset test and flow, and the layout of the amplifier, buffer and adaptive mirror are not built yet and stand there too. The two stretch rows, inrush current and supply rejection at 100 kHz, are missed and listed there with their worst figures. Only the last line SIGNOFF PASS of `signoff run` signs the macro off.
+The table of section 4 comes from the sign-off run inside .ci/run on a fresh clone of commit 04b8a8d, started at 15:02 on 2026-12-24, which ended SIGNOFF OPEN. Since then the error amplifier, buffer and adaptive mirror have been drawn; each passes DRC, LVS and extraction and its own row in its configuration of kind analog (signoff/lirreg_erroramp.toml, lirreg_buffer.toml, lirreg_adaptive.toml), with the project's own LU.b and wide-metal spacing figures as rows. Every item that fails stands in signoff/pending: the Verilog-A model, the sequencer's own bench, reset test and flow, the inrush stretch row with its best figure and its recorded attempt, the crossings record and the schematic-against-extracted record. Only the last line SIGNOFF PASS of `signoff run` signs the macro off.
