@@ -119,7 +119,7 @@ The review of the first cut raised findings C1 to C11 from its netlists, benches
 - run A: `signoff run signoff/lirreg.toml` started at 18:59 UTC on 2026-12-24 on the work tree of commit 7513841 with the mirror-gate replica at four fingers (committed in 7c8409e). It differs from the circuit of 3041276 only in bias good, which had no hysteresis yet, and in the wire estimates of the clamp release, so its figures stand for the rows that do not wake the regulator.
 - run B: `signoff sim signoff/lirreg.toml loop --corner slow_cold`, started at about 18:50 UTC on the same work tree, before the loop bench moved to the trapezoidal ramp.
 - run D: `signoff run signoff/lirreg.toml` started at 20:43 UTC on the work tree committed as 7c8409e and stopped by hand before its end; its wake-up and power-down runs had finished.
-- run C: the sign-off run inside .ci/run on a fresh clone of commit 3041276, started at 21:49 UTC; the figures below were read from its run folders (trim, loop, bias, supply rejection) while it was still running.
+- run C: the sign-off run inside .ci/run on a fresh clone of commit 3041276, started at 21:49 UTC; the figures below were read from its run folders and its spec check's printout.
 
 .. list-table::
    :header-rows: 1
@@ -144,7 +144,7 @@ The review of the first cut raised findings C1 to C11 from its netlists, benches
      - Slow positive loop through the filtered tail and sink shares, moved by mismatch.
      - eats margin, misleads the loop figures
      - Bounded, not removed: the loop bench prints the DC and plateau gains apart and f_a from the plateau, and the slow loop's gain 1 - A_plateau/A_DC is a row (at most 0.8). A mismatch sample at 5 mA, slow_cold, first reached 0.98 with 7 deg of margin; the amplifier's pair, sinks and cascodes were written finger by finger as drawn (the kit draws mismatch once per instance) and the mirror-gate replica was widened to four follower fingers (0.60 to 0.42 nominal at slow_cold, 5 mA). The step bench prints its settling time to 1 mV after each edge.
-     - run B, 1 mA over 5 samples: phase margin 52.9 to 58.2 deg, slow-loop gain 0.06 to 0.75 (at most 0.8); nominal 0.42 at 5 mA. At 5 mA, sample 1 lost its operating point in run B (design failure note Loop bench losing its operating point on one mismatch sample); the 5 mA samples have no figure yet in a finished run
+     - run B, 1 mA over 5 samples: phase margin 52.9 to 58.2 deg, slow-loop gain 0.06 to 0.75 (at most 0.8); nominal 0.42 at 5 mA. At 5 mA, sample 1 lost its operating point in run B (design failure note Loop bench losing its operating point on one mismatch sample). Run C, at 1 and 5 mA over 5 samples each: nine samples 49.6 to 58.2 deg, and sample 5 at 1 mA -42.0 deg with a slow-loop gain of 0.77, so the latch is not yet bounded over mismatch and the 0.8 bound does not catch it; open in signoff/pending
    * - C4
      - Bias good rises on the start-up kick, before the tail floor settles.
      - eats margin of an unsafe case
