@@ -10,7 +10,7 @@ DEMO    := build/demo
 
 all: build
 
-# ---- sequencer for d_cosim ----------------------------------------------------
+# ---- sequencer for d_cosim, and the drawn blocks (below) -----------------------
 build: build/sim/lirreg_sequencer.vvp layout
 
 build/sim/lirreg_sequencer.vvp: rtl/lirreg_sequencer.sv scripts/build_sequencer.sh
@@ -43,7 +43,7 @@ signoff: build
 	signoff run $(CONFIG)
 
 # ---- block benches at the crossings, outside CI --------------------------------
-crossings: build layout
+crossings: build
 	tclsh scripts/crossings.tcl
 
 clean:

@@ -18,7 +18,8 @@ XMBF   VSS   AO    GATE  GATE  sg13_hv_pmos w=40u l=0.5u ng=8
 * At 1/8 of the current and half the follower's width it runs at 1/4 of the
 * follower's current density: MG sits lower, the amplifier mirror sees less of
 * the adaptive swing on D1 and the slow adaptive loop gain falls from 0.60 to
-* 0.42 (slow_cold, 5 mA, loop bench), below 0.8 over mismatch.
+* 0.42 (slow_cold, 5 mA, loop bench). One mismatch sample at 1 mA still
+* latches (doc/failures/adaptive-loop-mismatch.md, signoff/pending).
 XMRF   VSS   D1    MG    MG    sg13_hv_pmos w=20u l=0.5u ng=4
 XMRB   MG    IBUF  VIN   VIN   sg13_hv_pmos w=1u  l=1u  ng=1
 

@@ -14,3 +14,5 @@ Qualifying bias good on the settled core (0.5 uA into 1 pF on BGN) made BGN a ra
 - The trim fixture raises the enables in the sequencer's order and spacing (bias, the amplifier 16 us later, the gate 8 us after that) instead of all three at once. With gmin alone, 3 of 20 trim runs at slow_cold still stopped at the release; with the staggered enables all three of those decks finished. In the product the sequencer always gives that order, so the fixture's earlier wake, with the clamp released by bias good itself, was a case the circuit never meets.
 
 The rows bias_good_order and bias_settle hold bias good against the tail floor at every corner.
+
+The same failure came back in a different bench. In the clean-clone CI run of 3041276, short-circuit mismatch sample 2 at fast_hot and 15 Ohm stopped with "timestep too small" at VIN, 19.6 us into its wake-up, about when bias good releases the clamp, as in the trim runs. The circuit changes above are in that run, but the short bench still raises its three enables together and keeps the default gmin. The row short_current_mismatch stands in signoff/pending.
