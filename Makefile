@@ -19,13 +19,21 @@ build/sim/lirreg_sequencer.vvp: rtl/lirreg_sequencer.sv scripts/build_sequencer.
 # ---- drawn blocks, each from its Magic script -------------------------------------
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN   := lirreg_erroramp lirreg_buffer lirreg_adaptive
+# blocks whose schematic writes each device as one multi-finger instance: their
+# own analog configuration extracts them, and their unit fingers are merged back
+# into one device each for signoff/lirreg.toml (see the script)
+MERGED  := lirreg_buffer lirreg_adaptive
 
-layout: $(DRAWN:%=build/layout/%.mag)
+layout: $(DRAWN:%=build/layout/%.mag) $(MERGED:%=build/layout/%.merged.spice)
 
 build/layout/%.mag: layout/%.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
 	test -s $@
+
+build/layout/%.merged.spice: build/layout/%.mag scripts/merge_parallel.tcl
+	signoff extract signoff/$*.toml $*
+	tclsh scripts/merge_parallel.tcl build/extracted/$*.spice $@
 
 # ---- main job: the regulator waking and regulating at typical ---------------
 demo: build

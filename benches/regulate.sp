@@ -27,5 +27,7 @@ meas tran v01 find v(vout) at=1.09m
 echo "vout_v = $&v10"
 echo "vout_v = $&v20"
 echo "vout_v = $&v01"
+let drop = abs(v01 - v20) * 1e3
+echo "load_regulation_mv = $&drop"
 .endc
 .end

@@ -42,6 +42,7 @@ proc main {arguments} {
         set response [measure::vector $data av complex]
         set dc [measure::corner_frequency $frequencies $response]
         set flat [measure::plateau $frequencies $response $::plateau_hz]
+        set slow [measure::slow_loop $frequencies $response $::plateau_hz]
     } else {
         puts stderr "loop_post: no amp.dat in $folder, so the amplifier figures are not printed"
     }
@@ -51,11 +52,10 @@ proc main {arguments} {
     report fc_hz        [dict get $margin fc_hz]
     report loop_gain_db [dict get $margin gain_db]
     if {[llength $dc]} {
-        set ratio [expr {10.0 ** (([dict get $flat gain_db] - [dict get $dc gain_db]) / 20.0)}]
         report a_dc_db       [dict get $dc gain_db]
         report a_plateau_db  [dict get $flat gain_db]
         report fa_hz         [dict get $flat f3db_hz]
-        report adaptive_loop [expr {1.0 - $ratio}]
+        report adaptive_loop $slow
     }
 }
 

@@ -4,7 +4,7 @@
 
 namespace eval measure {
     namespace export read_wrdata vector middlebrook loop_margin corner_frequency \
-        plateau settling extremes
+        plateau slow_loop settling extremes
 }
 
 # ------------------------------------------------------------------------------
@@ -350,6 +350,22 @@ proc measure::plateau {frequencies response at} {
             $gain [lindex $frequencies end]]
     }
     dict create gain_db $gain f3db_hz [lindex $crossing 0]
+}
+
+# Gain of a slow local loop inside an amplifier, 1 - A_plateau / A_dc, with
+# the sign of A_dc against the plateau kept. A loop above one turns the DC
+# gain over, so its magnitude alone would read as a loop below one.
+proc measure::slow_loop {frequencies response at} {
+    set flat [plateau $frequencies $response $at]
+    set dc [corner_frequency $frequencies $response]
+    set k 0
+    while {[lindex $frequencies $k+1] <= $at} {
+        incr k
+    }
+    set turn [expr {[cdeg [lindex $response $k]] - [cdeg [lindex $response 0]]}]
+    set sign [expr {cos($turn * acos(-1.0) / 180.0) >= 0.0 ? 1.0 : -1.0}]
+    set ratio [expr {$sign * 10.0 ** (([dict get $flat gain_db] - [dict get $dc gain_db]) / 20.0)}]
+    expr {1.0 - $ratio}
 }
 
 # ------------------------------------------------------------------------------

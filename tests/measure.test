@@ -349,6 +349,40 @@ test plateau-2.2 {no fall above the plateau} -body {
     measure::plateau {1e3 1e4 1e5} [real_response {10.0 100.0 100.0}] 2e3
 } -returnCodes error -match glob -result {the gain never falls 3 dB below*}
 
+# Amplifier with a slow local loop of gain L behind a 2 kHz filter:
+# A = 200 / (1 - L / (1 + jf/2k)), output pole at 700 kHz. A_dc = 200 / (1 - L).
+proc local_loop_response {gain frequency} {
+    set inner [measure::cdiv [list $gain 0.0] [list 1.0 [expr {$frequency / 2e3}]]]
+    set value [measure::cdiv {1.0 0.0} [list [expr {1.0 - [lindex $inner 0]}] [expr {-[lindex $inner 1]}]]]
+    measure::cmul $value [poles_response 200.0 {7e5} $frequency]
+}
+
+proc slow_loop_of {gain} {
+    set frequencies [log_sweep 10 1e8 20]
+    set response [lmap frequency $frequencies {local_loop_response $gain $frequency}]
+    measure::slow_loop $frequencies $response 30e3
+}
+
+test slow-loop-1.1 {positive loop of 0.5 doubles the DC gain} -body {
+    near [slow_loop_of 0.5] 0.5 0.02
+} -result 1
+
+test slow-loop-1.2 {loop of 1.5 turns the DC gain over and reads above one} -body {
+    near [slow_loop_of 1.5] 1.5 0.03
+} -result 1
+
+test slow-loop-1.3 {negative loop of -1 halves the DC gain and reads below zero} -body {
+    near [slow_loop_of -1.0] -1.0 0.03
+} -result 1
+
+test slow-loop-1.4 {1.5 and 0.5 give equal DC magnitudes apart from the factor} -body {
+    expr {[slow_loop_of 1.5] > 1.0 && [slow_loop_of 0.5] < 1.0}
+} -result 1
+
+test slow-loop-2.1 {plateau outside the sweep} -body {
+    measure::slow_loop {1e3 1e4 1e5} [real_response {100.0 10.0 1.0}] 1e6
+} -returnCodes error -match glob -result {plateau frequency 1e+06 Hz is outside the sweep*}
+
 # ------------------------------------------------------------------------------
 # Settling
 # ------------------------------------------------------------------------------
