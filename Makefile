@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/lirreg.toml
 DEMO    := build/demo
 
-.PHONY: all build layout demo test signoff crossings clean
+.PHONY: all build layout demo test signoff crossings extracted clean
 
 all: build
 
@@ -53,6 +53,24 @@ signoff: build
 # ---- block benches at the crossings, outside CI --------------------------------
 crossings: build
 	tclsh scripts/crossings.tcl
+
+# ---- every row on the schematic, beside the last whole sign-off -----------------
+# Run after `make signoff`, whose build/signoff/lirreg/spec/table.md is the
+# extracted side.
+BENCHES   := regulate loop headroom trim trim_steps step psrr iq powerdown wakeup \
+             bias shifter sequencer short
+SCHEMATIC := build/schematic
+STARTED   := $(shell date -u '+%Y-%m-%d %H:%M')
+COMMIT    := $(shell git rev-parse --short HEAD 2>/dev/null)
+SCHEMATIC_RUN ?= signoff sim of every bench with --schematic on commit $(COMMIT), started $(STARTED) UTC by make extracted
+EXTRACTED_RUN ?= the last signoff run of signoff/lirreg.toml, read from build/signoff/lirreg
+
+extracted: build
+	test -s build/signoff/lirreg/spec/table.md
+	signoff sim $(CONFIG) $(BENCHES) --schematic -j 8 --out $(SCHEMATIC) > $(SCHEMATIC).log 2>&1 || true
+	tclsh scripts/extracted_record.tcl \
+	    $(SCHEMATIC)/spec/table.md "$(SCHEMATIC_RUN)" \
+	    build/signoff/lirreg/spec/table.md "$(EXTRACTED_RUN)" doc/extracted.md
 
 clean:
 	rm -rf build

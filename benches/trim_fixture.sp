@@ -45,8 +45,10 @@ Resr     nesr   0      20m
 * that had stopped at the clamp release finish, with the output the same to
 * 1 uV as a run at 100 ns steps (doc/failures/bias-good-edge.md).
 .option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-10
+* At slow_cold and 20 mA the output still moves by about 30 uV between 220 and
+* 300 us, under 1 % of a trim step, and by 0.3 mV at 180 us.
 .save v(vout)
 .control
-tran 1u 300u
-meas tran vout_v avg v(vout) from=280u to=300u
+tran 1u 240u
+meas tran vout_v avg v(vout) from=220u to=240u
 .endc

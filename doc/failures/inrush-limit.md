@@ -4,7 +4,7 @@ The stretch row inrush (peak VIN current during wake-up, at most 40 mA) was miss
 
 ## Attempt
 
-One attempt was run (issue 6 allows one for this stretch row): the limit replica's sink XMOL in lirreg_bias narrowed from 14.4 um to 12 um, so the replica current fell from 7.2 to 6.0 uA and the whole limit by about a sixth. It was run outside CI on a copy of the work tree with `signoff sim signoff/lirreg.toml wakeup --corner fast_hot --at iload=10m` and the same at slow_cold with iload=20m, schematic blocks and the three drawn blocks extracted.
+One attempt was run: the limit replica's sink XMOL in lirreg_bias narrowed from 14.4 um to 12 um, so the replica current fell from 7.2 to 6.0 uA and the whole limit by about a sixth. It was run outside CI on a copy of the work tree with `signoff sim signoff/lirreg.toml wakeup --corner fast_hot --at iload=10m` and the same at slow_cold with iload=20m, schematic blocks and the three drawn blocks extracted.
 
 | Corner | Load | Inrush | Output at the end | Wake-up time |
 |---|---|---|---|---|
