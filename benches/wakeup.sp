@@ -23,28 +23,32 @@ Bload    vout   0      I = {iload} * min(1, max(v(vout), 0) / 0.6)
 .save v(xdut.xcore.bon) v(xdut.xcore.boff) v(xdut.xcore.aon) v(xdut.xcore.aoff)
 .save v(xdut.xcore.xbias.bgn) v(xdut.xcore.xbias.su)
 
-* Ready comes from the sequencer's count near 302 us; the run ends 58 us later,
-* which holds the final-value window after ready at every corner.
+* Ready comes from the sequencer's count near 302 us, and the run ends 58 us
+* later with the final-value window after ready. With VIN late the output only
+* starts near 240 us, so that run is 440 us long.
 .control
 set wr_singlescale
 set wr_vecnames
 if vin_late > 0
-  tran 100n 360u
+  tran 100n 440u
+  let tend = 440e-6
 else
   tran 250n 360u
+  let tend = 360e-6
 end
+let tfinal = tend - 10e-6
 wrdata wake.dat v(vout)
 
 * inrush and gate stress, en rises at 20 us
 let iin = -i(vsupply) * 1e3
-meas tran inrush_ma max iin from=20u to=360u
+meas tran inrush_ma max iin from=20u to=$&tend
 .include gate_stress.inc
 meas tran ready_at when v(ready)=0.6 rise=1
 let ready_us = (ready_at - 20e-6) * 1e6
 print ready_us
 
 * ready must come after the output has settled within 2 %
-meas tran vfinal avg v(vout) from=350u to=360u
+meas tran vfinal avg v(vout) from=$&tfinal to=$&tend
 let outside = abs(v(vout) - vfinal) gt 0.02 * vfinal
 let settled_at = vecmax(outside * time)
 let ready_margin_us = (ready_at - settled_at) * 1e6
