@@ -122,7 +122,7 @@ The review of the first cut raised findings C1 to C11 from its netlists, benches
 - run C: the sign-off run inside .ci/run on a fresh clone of commit 3041276, started at 21:49 UTC; the figures below were read from its run folders and its spec check's printout.
 - run E: `signoff run signoff/lirreg.toml` started at 01:24 UTC on 2026-12-25 on commit 9638198, with the buffer and the adaptive mirror simulated from their extracted netlists with parallel unit fingers merged (design failure note Run time with the drawn blocks extracted). Its mismatch draws differ from run C's, because the merged netlist holds other instances.
 
-A circuit fault is planted with the adaptive shares left out of the amplifier (tests/faults/no_adaptive_share.patch, in the schematic and the drawn mirror alike). In this circuit it does not cost phase margin: without the shares the amplifier's gain at 20 mA falls and the margin grows to 89 to 95 deg at the three corners. What it costs is loop gain at heavy load, 21.6 to 31.0 dB at 20 mA against 36.4 to 44.1 dB (single-corner loop runs on a copy of the work tree with the patch applied, against run C), so the fault is held by the row loop_gain_heavy (at least 30 dB at 20 mA). The load regulation from 0.1 to 20 mA, a row of its own (at most 8 mV), was 12.1 mV with the fault at tt against 4.4 mV without it.
+A circuit fault is planted with the adaptive shares left out of the amplifier (tests/faults/no_adaptive_share.patch, in the schematic and the drawn mirror alike). In this circuit it does not cost phase margin: without the shares the amplifier's gain at 20 mA falls and the margin grows to 89 to 95 deg at the three corners. What it costs is loop gain at heavy load, 21.6 to 31.0 dB at 20 mA against 36.4 to 44.1 dB (single-corner loop runs on a copy of the work tree with the patch applied, against run C), so the fault is held by the row loop_gain_heavy (at least 30 dB at 20 mA). The load regulation from 0.1 to 20 mA, a row of its own (at most 8 mV), was 11.5 to 16.8 mV with the fault in run E's fault check against 4.4 to 5.0 mV without it.
 
 .. list-table::
    :header-rows: 1
