@@ -142,7 +142,7 @@ A circuit fault is planted with the adaptive shares left out of the amplifier (t
      - Phase-margin loads miss the worst load between 1 and 20 mA.
      - eats margin
      - Loop re-run at 3, 5 and 10 mA at every corner; the 0.2 to 5 mA step as its own rows.
-     - phase_margin_mid in run B at slow_cold: 51.9 deg at 3 mA, 52.0 at 5 mA, 53.0 at 10 mA (at least 45); the other corners were not finished in a run of this circuit when this was written. undershoot_mid 3.86 to 5.25 mV, overshoot_mid 2.15 to 3.13 mV (run A, every corner)
+     - phase_margin_mid in run B at slow_cold: 51.9 deg at 3 mA, 52.0 at 5 mA, 53.0 at 10 mA (at least 45); in run E, at every corner, 52.0 to 59.3 deg, worst at slow_cold, 3 mA. undershoot_mid 3.86 to 5.25 mV, overshoot_mid 2.15 to 3.13 mV (run A, every corner)
    * - C3
      - Slow positive loop through the filtered tail and sink shares, moved by mismatch.
      - eats margin, misleads the loop figures

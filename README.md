@@ -21,37 +21,51 @@ VREF>| bias |-->| erroramp  |-->| buffer  |-->| pass  1000  |--+------- VOUT --+
 
 ## Results
 
-The following table is signoff's spec/table.md from the sign-off run inside .ci/run on a fresh clone of commit 04b8a8d, started at 15:02 on 2026-12-24, copied without change. Every figure in it comes from the schematic, before the error amplifier, buffer and adaptive mirror were drawn. Figures with those blocks extracted are in doc/design_review.rst, section 5, each with its run.
+The following table is signoff's spec/table.md from the whole sign-off run `signoff run signoff/lirreg.toml` on commit ad6c74d, started at 02:33 UTC on 2026-12-25, which ended SIGNOFF OPEN (run F), copied without change. The error amplifier, buffer and adaptive mirror are simulated from their extracted layouts and the other blocks from their schematics; the command labels such a mixed netlist "on the schematic". The same rows with every block as its schematic are set beside these in doc/extracted.md. Rows that fail are listed, with their reasons, in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output at 0.1, 10 and 20 mA, mid trim code, typical | at least 1.185, at most 1.215 | 1.1962 | V | tt | 1.1962 | 1.2 | met on the schematic |
-| Output at 0.1, 10 and 20 mA, mid trim code | at least 1.164, at most 1.236 | 1.194 | V | slow_cold | 1.194 | 1.2 | met on the schematic |
-| Loop phase margin, Middlebrook break | at least 45 | 69.579 | deg | slow_cold iload=1m | 69.579 | 88.012 | met on the schematic |
-| Output after trim over load, code chosen at 27 C, 3.3 V, 10 mA | at least 1.185, at most 1.215 | 1.1911 | V | slow_cold sample 5 | 1.1911 | 1.2013 | met on the schematic |
-| Output before trim at 27 C, 3.3 V, 10 mA (spread, no limit) | no limit | 1.2009 | V | tt sample 1 | 1.1868 | 1.215 | measured on the schematic (stretch) |
-| Undershoot, load step 0.2 to 20 mA in 1 us | at most 100 | 8.899 | mV | fast_hot | 7.055 | 8.899 | met on the schematic |
-| Overshoot, load step 20 to 0.2 mA in 1 us | at most 60 | 8.747 | mV | slow_cold | 6.268 | 8.747 | met on the schematic |
-| Supply rejection at 10 kHz, 20 mA | at least 40 | 47.014 | dB | slow_cold | 47.014 | 60.558 | met on the schematic |
-| Quiescent current from VIN, no load | at most 60 | 46.414 | uA | tt | 46.414 | 46.414 | met on the schematic |
-| Power-down current from VIN | at most 5 | 0.21512 | uA | fast_hot | 0.21512 | 0.21512 | met on the schematic |
-| Enable to output within 2% of final, 10 mA, sequencer acting | at most 200 | 105.09 | us | slow_cold | 70.081 | 105.09 | met on the schematic |
-| Bias generator, enable to current within 5% of final | at most 10 | 3.0587 | us | slow_cold | 1.5092 | 3.0587 | met on the schematic |
+| Output at 0.1, 10 and 20 mA, mid trim code, typical | at least 1.185, at most 1.215 | 1.1968 | V | tt | 1.1968 | 1.2011 | met on the schematic |
+| Output at 0.1, 10 and 20 mA, mid trim code | at least 1.164, at most 1.236 | 1.196 | V | fast_hot | 1.196 | 1.2012 | met on the schematic |
+| Loop phase margin, Middlebrook break | at least 45 | 55.525 | deg | slow_cold iload=1m | 55.525 | 90.067 | met on the schematic |
+| Output after trim over load, code chosen at 27 C, 3.3 V, 10 mA | at least 1.185, at most 1.215 | 1.1933 | V | fast_hot sample 12 | 1.1933 | 1.2061 | met on the schematic |
+| Output before trim at 27 C, 3.3 V, 10 mA (spread, no limit) | no limit | 1.1994 | V | tt sample 1 | 1.1845 | 1.2074 | measured on the schematic (stretch) |
+| Undershoot, load step 0.2 to 20 mA in 1 us | at most 100 | 13.238 | mV | fast_hot | 11.079 | 13.238 | met on the schematic |
+| Overshoot, load step 20 to 0.2 mA in 1 us | at most 60 | 8.139 | mV | fast_hot | 6.919 | 8.139 | met on the schematic |
+| Supply rejection at 10 kHz, 20 mA | at least 40 | 48.934 | dB | slow_cold | 48.934 | 60.499 | met on the schematic |
+| Quiescent current from VIN, no load | at most 60 | 47.089 | uA | tt | 47.089 | 47.089 | met on the schematic |
+| Power-down current from VIN | at most 5 | 0.2148 | uA | fast_hot | 0.2148 | 0.2148 | met on the schematic |
+| Enable to output within 2% of final, 10 mA, sequencer acting | at most 200 | 117.01 | us | slow_cold | 70.796 | 117.01 | met on the schematic |
+| Bias generator, enable to current within 5% of final | at most 10 | 3.0276 | us | slow_cold | 1.4869 | 3.0276 | met on the schematic |
 | Model undershoot against transistors, same corner | at most 15 |  | % |  |  |  | not measured |
 | Sequencer self-checking bench failures | at most 0 |  |  |  |  |  | not measured |
 | Sequencer outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
 | Sequencer setup slack, slow and fast | at least 0 |  | ns |  |  |  | not measured |
 | Sequencer hold slack, slow and fast | at least 0 |  | ns |  |  |  | not measured |
 | Sequencer routing violations | at most 0 |  |  |  |  |  | not measured |
-| Peak current from VIN during wake-up | at most 40 | 47.231 | mA | fast_hot | 34.543 | 47.231 | missed on the schematic (stretch) |
-| Supply rejection at 100 kHz, 20 mA | at least 35 | 33.197 | dB | slow_cold | 33.197 | 41.995 | missed on the schematic (stretch) |
-| Peak output waking into 0.1 mA | at most 1.26 | 1.2039 | V | fast_hot iload=100u | 1.2004 | 1.2039 | met on the schematic |
-| Ready after the output settles, waking into 20 mA | at least 0 | 128.18 | us | slow_cold iload=20m | 128.18 | 199.99 | met on the schematic |
-| Peak output with VIN arriving 200 us after enable | at most 1.26 | 1.1986 | V | fast_hot vin_at=220u | 1.1972 | 1.1986 | met on the schematic |
-| VIN current into a shorted output | at most 50 | 37.534 | mA | fast_hot | 28.087 | 37.534 | met on the schematic |
-| Current-limit ripple, output near 0 V and near 0.6 V | at most 2 | 0.0104 | mA | slow_cold rshort=0.1 | 0 | 0.0104 | met on the schematic |
-| Level-shifter flip time, VDDD 1.08 V, VIN 2.7 and 3.6 V | at most 1 | 0.0078496 | us | slow_cold vdd=2.7 | 0.0015467 | 0.0078496 | met on the schematic |
+| Peak current from VIN during wake-up | at most 40 | 46.427 | mA | fast_hot | 31.529 | 46.427 | missed on the schematic (stretch) |
+| Supply rejection at 100 kHz, 20 mA | at least 35 | 35.617 | dB | slow_cold | 35.617 | 41.575 | met on the schematic (stretch) |
+| Peak output waking into 0.1 mA | at most 1.26 | 1.2048 | V | fast_hot iload=100u | 1.203 | 1.2048 | met on the schematic |
+| Ready after the output settles, waking into 20 mA | at least 0 | 101.68 | us | slow_cold iload=20m | 101.68 | 198.85 | met on the schematic |
+| Peak output with VIN arriving 200 us after enable | at most 1.26 | 1.1995 | V | slow_cold vin_at=220u | 1.199 | 1.1995 | met on the schematic |
+| VIN current into a short, 15 and 25 Ohm | at most 50 | 47.777 | mA | fast_hot rshort=15 | 26.918 | 47.777 | met on the schematic |
+| VIN current into 15 Ohm, mismatch | at most 50 | 50.261 | mA | fast_hot rshort=15 sample 7 | 43.444 | 50.261 | missed on the schematic |
+| Current-limit ripple, output near 0 V, 0.5 V and 1 V | at most 2 | 0.33228 | mA | slow_cold rshort=25 | 0 | 0.33228 | met on the schematic |
+| Level-shifter flip time, VDDD 1.08 V, VIN 2.7 and 3.6 V | at most 1 | 0.0078326 | us | slow_cold vdd=2.7 | 0.0015467 | 0.0078326 | met on the schematic |
 | Shutdown order through d_cosim: gate, then amplifier, then bias | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Pass device Vsg at 20 mA | at most 1.15 | 1.0584 | V | slow_cold | 1.0584 | 1.0584 | met on the schematic |
+| Buffer follower Vsg at 20 mA | at most 0.9 | 0.87647 | V | slow_cold | 0.87647 | 0.87647 | met on the schematic |
+| Amplifier output level at 20 mA | at least 0.4 | 0.76411 | V | slow_cold | 0.76411 | 0.76411 | met on the schematic |
+| Folding cascode Vds at 20 mA, smaller of the two | at least 0.2 | 0.23835 | V | slow_cold | 0.23835 | 0.23835 | met on the schematic |
+| Loop phase margin between 1 and 20 mA | at least 45 | 51.966 | deg | slow_cold iload=3m | 51.966 | 59.255 | met on the schematic |
+| DC loop gain at 20 mA | at least 30 | 36.363 | dB | slow_cold iload=20m | 36.363 | 44.071 | met on the schematic |
+| Loop phase margin at 1 and 5 mA, mismatch | at least 45 | -39.711 | deg | slow_cold iload=1m sample 5 | -39.711 | 57.989 | missed on the schematic |
+| Gain of the slow loop through the filtered shares, 1 - plateau/DC gain | at most 0.8 | 1.202 |  | slow_cold iload=1m sample 5 | -0.37041 | 1.202 | missed on the schematic |
+| Undershoot, load step 0.2 to 5 mA in 1 us | at most 100 | 5.245 | mV | fast_hot ihigh=5m | 3.861 | 5.245 | met on the schematic |
+| Overshoot, load step 5 to 0.2 mA in 1 us | at most 60 | 3.135 | mV | fast_hot ihigh=5m | 2.152 | 3.135 | met on the schematic |
+| Output step of each trim code | at least 2, at most 6 | 3.1633 | mV | fast_hot | 3.1633 | 3.9404 | met on the schematic |
+| Output change from 0.1 to 20 mA, ramped | at most 8 | 4.958 | mV | fast_hot | 4.394 | 4.958 | met on the schematic |
+| Bias good after the tail floor is within 5 % | at least 0 | 5.2767 | us | slow_cold | 5.2767 | 9.0565 | met on the schematic |
 
 ## Tools
 
