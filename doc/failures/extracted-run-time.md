@@ -12,5 +12,4 @@ The buffer and the adaptive mirror are written in their schematics as one multi-
 
 The adaptive mirror fell from 235 devices to 33 and the buffer from 32 to 7. On copies of the run folders of that CI run, a step run at tt took 33 s against 84 s, and a wake-up run at tt 159 s against 400 s, with the same figures to the last printed digit.
 
-With the merge, and with the wake-up runs ending 58 us after ready, the regulate bench taking its light load first (485 us in place of 1.1 ms) and the trim fixture ending at 240 us, the whole `signoff run signoff/lirreg.toml` of run F (commit ad6c74d) took 26 min 3 s on 8 cores, of which the spec check took 1256 s and the planted fault 306 s.
-
+With the merge, and with the wake-up runs ending 58 us after ready, the regulate bench taking its light load first (485 us in place of 1.1 ms) and the trim fixture ending at 240 us, the whole `signoff run signoff/lirreg.toml` of run F (commit ad6c74d) took 26 min 3 s on 8 cores, of which the spec check took 1256 s and the planted fault 306 s. The clean-clone `.ci/run` of commit 0053e21, with an empty HOME, took 1510 s and exited 0, with signoff/lirreg.toml ending SIGNOFF OPEN (spec check 1152 s, fault 295 s) and the three analog configurations SIGNOFF PASS.
