@@ -31,7 +31,7 @@ build/layout/%.mag: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
 	test -s $@
 
-build/layout/%.merged.spice: build/layout/%.mag scripts/merge_parallel.tcl
+build/layout/%.merged.spice: build/layout/%.mag spice/%.spice scripts/merge_parallel.tcl
 	signoff extract signoff/$*.toml $*
 	tclsh scripts/merge_parallel.tcl build/extracted/$*.spice $@
 

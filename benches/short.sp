@@ -7,19 +7,11 @@
 .include lirreg_cells.inc
 .include fixture.inc
 
-* Enables rise from 10 us in the sequencer's order and spacing at 1 MHz (bias,
-* amplifier 16 clocks later, gate 8 after that), so the run starts from the off
-* state. With the fold-back, a 15 Ohm load has two stable points (near 0.5 and
-* 0.7 V at tt), and an operating point solved with everything on cannot tell
-* them apart; waking into the load finds the one a real start-up reaches. With
-* the three enables rising together one mismatch seed stopped at the clamp
-* release (doc/failures/bias-good-edge.md).
-Venb     enbs   0      PWL(0 0 10u 0 10.01u {en_level})
-Vena     enas   0      PWL(0 0 26u 0 26.01u {en_level})
-Veng     engs   0      PWL(0 0 34u 0 34.01u {en_level})
-Renb     enbs   bias_en  1k
-Rena     enas   amp_en   1k
-Reng     engs   gate_en  1k
+* The run wakes from the off state. With the fold-back, a 15 Ohm load has two
+* stable points (near 0.5 and 0.7 V at tt), and an operating point solved with
+* everything on cannot tell them apart; waking into the load finds the one a
+* real start-up reaches.
+.include staggered_enables.inc
 
 Xdut vin 0 vddd vref vout bias_en amp_en gate_en trim0 trim1 trim2 trim3 lirreg
 Rshort   vout   0      {rshort}

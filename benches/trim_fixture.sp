@@ -14,17 +14,11 @@ Clogic   vddd   0      100p
 Vrefsrc  vrefs  0      0.6
 Rref     vrefs  vref   1k
 
-* Enables rise from 10 us in the sequencer's order and spacing at 1 MHz (bias,
-* amplifier 16 clocks later, gate 8 after that), so the run starts from the off
-* state. An operating point solved with everything on failed for some mismatch
-* seeds, and with all three enables rising together the transient stopped at
-* the clamp release on some seeds (doc/failures/bias-good-edge.md).
-Venb     enbs   0      PWL(0 0 10u 0 10.01u {vddd})
-Vena     enas   0      PWL(0 0 26u 0 26.01u {vddd})
-Veng     engs   0      PWL(0 0 34u 0 34.01u {vddd})
-Renb     enbs   bias_en  1k
-Rena     enas   amp_en   1k
-Reng     engs   gate_en  1k
+* The run wakes from the off state: an operating point solved with everything
+* on failed for some mismatch seeds.
+.param en_level={vddd}
+.include staggered_enables.inc
+
 Vtrim0   tdrv0  0      {trim0*vddd}
 Vtrim1   tdrv1  0      {trim1*vddd}
 Vtrim2   tdrv2  0      {trim2*vddd}

@@ -31,18 +31,16 @@ proc main {arguments} {
     set margin [measure::loop_margin [dict get $data x] $loop]
 
     # amplifier, when the bench wrote it
-    set amplifier [file join $folder amp.dat]
-    set dc {}
-    if {[file exists $amplifier]} {
-        set data [measure::read_wrdata $amplifier]
+    set path [file join $folder amp.dat]
+    set amplifier {}
+    if {[file exists $path]} {
+        set data [measure::read_wrdata $path]
         if {[dict get $data scale] ne "frequency"} {
             return -code error "amp.dat: scale is [dict get $data scale], not frequency"
         }
         set frequencies [dict get $data x]
         set response [measure::vector $data av complex]
-        set dc [measure::corner_frequency $frequencies $response]
-        set flat [measure::plateau $frequencies $response $::plateau_hz]
-        set slow [measure::slow_loop $frequencies $response $::plateau_hz]
+        set amplifier [measure::slow_loop $frequencies $response $::plateau_hz]
     } else {
         puts stderr "loop_post: no amp.dat in $folder, so the amplifier figures are not printed"
     }
@@ -51,11 +49,11 @@ proc main {arguments} {
     report pm_deg       [dict get $margin pm_deg]
     report fc_hz        [dict get $margin fc_hz]
     report loop_gain_db [dict get $margin gain_db]
-    if {[llength $dc]} {
-        report a_dc_db       [dict get $dc gain_db]
-        report a_plateau_db  [dict get $flat gain_db]
-        report fa_hz         [dict get $flat f3db_hz]
-        report adaptive_loop $slow
+    if {[llength $amplifier]} {
+        report a_dc_db       [dict get $amplifier dc_db]
+        report a_plateau_db  [dict get $amplifier plateau_db]
+        report fa_hz         [dict get $amplifier fa_hz]
+        report adaptive_loop [dict get $amplifier loop]
     }
 }
 

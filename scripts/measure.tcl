@@ -352,20 +352,19 @@ proc measure::plateau {frequencies response at} {
     dict create gain_db $gain f3db_hz [lindex $crossing 0]
 }
 
-# Gain of a slow local loop inside an amplifier, 1 - A_plateau / A_dc, with
-# the sign of A_dc against the plateau kept. A loop above one turns the DC
-# gain over, so its magnitude alone would read as a loop below one.
+# Amplifier gain at DC and on the plateau above a slow local loop, and the
+# loop's gain 1 - A_plateau / A_dc with the sign of A_dc against the plateau
+# kept: a loop above one turns the DC gain over, so its magnitude alone would
+# read as a loop below one. Returns a dict: dc_db, plateau_db, fa_hz, loop.
 proc measure::slow_loop {frequencies response at} {
     set flat [plateau $frequencies $response $at]
     set dc [corner_frequency $frequencies $response]
-    set k 0
-    while {[lindex $frequencies $k+1] <= $at} {
-        incr k
-    }
+    set k [lsearch -real -sorted -bisect $frequencies $at]
     set turn [expr {[cdeg [lindex $response $k]] - [cdeg [lindex $response 0]]}]
     set sign [expr {cos($turn * acos(-1.0) / 180.0) >= 0.0 ? 1.0 : -1.0}]
     set ratio [expr {$sign * 10.0 ** (([dict get $flat gain_db] - [dict get $dc gain_db]) / 20.0)}]
-    expr {1.0 - $ratio}
+    dict create dc_db [dict get $dc gain_db] plateau_db [dict get $flat gain_db] \
+        fa_hz [dict get $flat f3db_hz] loop [expr {1.0 - $ratio}]
 }
 
 # ------------------------------------------------------------------------------

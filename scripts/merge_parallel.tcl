@@ -9,9 +9,11 @@
 # at every time point. Fingers with the same model, w, l and nets (drain and
 # source in either order) are one device electrically; they are written once
 # with m = count and the mean of their junction areas and perimeters, which
-# keeps the total junction. The kit's mismatch scales with sqrt(m*w*l), so a
-# merged device draws the same spread as its fingers together. A device with
-# all four nets the same (a dummy tied off) carries no current and is dropped.
+# keeps the total junction. The kit scales threshold and mobility mismatch with
+# sqrt(m*w*l) but draws width and length mismatch once an instance, so a merged
+# device draws what the schematic's multi-finger instance draws; use it only
+# where the schematic writes the device that way. A device with all four nets
+# the same (a dummy tied off) carries no current and is dropped.
 # Capacitors, resistors and every other line pass unchanged.
 # ------------------------------------------------------------------------------
 
@@ -46,7 +48,7 @@ proc flush_devices {} {
         lassign $dev($k) name d g s b model p n
         set parts [list $name $d $g $s $b $model]
         dict for {key val} $p {
-            if {$key in {ad as pd ps}} {
+            if {$key in $::sumkeys} {
                 set val [format %.6g [expr {$val / double($n)}]]
             }
             lappend parts "$key=$val"

@@ -360,7 +360,7 @@ proc local_loop_response {gain frequency} {
 proc slow_loop_of {gain} {
     set frequencies [log_sweep 10 1e8 20]
     set response [lmap frequency $frequencies {local_loop_response $gain $frequency}]
-    measure::slow_loop $frequencies $response 30e3
+    dict get [measure::slow_loop $frequencies $response 30e3] loop
 }
 
 test slow-loop-1.1 {positive loop of 0.5 doubles the DC gain} -body {

@@ -11,3 +11,11 @@ The limit is a floor under the amplifier output, set by a replica stack whose to
 Fold-back in lirreg_adaptive: 2 of the 7.2 uA in the replica flow through a cascode switch XMFS whose gate is on VOUT. Below about 0.6 V at the output the share drops, the replica runs at 5.2 uA and the limit falls to about 0.72 of its value; from about 0.8 V on the limit is whole, so a 20 mA wake-up still charges the output. The sink in lirreg_bias went from 9.2 to 7.2 uA so that the total is unchanged.
 
 With the fold-back, `signoff sim signoff/lirreg.toml short --corner C` gave 32.5 mA at tt, 28.1 mA at slow_cold and 37.5 mA at fast_hot into 0.1 ohm, with a ripple of at most 10 uA. A ramp of the output from 0 to 1 V at tt (scratch deck) showed the limit at 31.6 mA up to 0.5 V, 40.4 mA at 0.7 V and 43.4 mA at 0.8 V. The slope reaches 66 mS, so a 15 ohm load has two stable points at tt; the short bench now wakes into the load from the off state instead of solving an operating point with everything enabled, which ngspice could not do, and finds the lower one (31.7 mA). Waking into 20 mA at slow_cold, ready still came 128 us after the output settled.
+
+## Above 50 mA over mismatch
+
+With the buffer and adaptive mirror simulated merged (run F, commit ad6c74d, and the clean-clone CI runs after it), the row short_current_mismatch gave 43.4 to 50.3 mA into 15 Ohm over 10 samples at fast_hot, with sample 7 0.26 mA over the 50 mA row. Nominal runs at every corner and load stay within 26.9 to 47.8 mA.
+
+Cause: the limit is the replica's scaled current, and the replica stack (a 1 um pass finger, a follower finger and the stack in the adaptive mirror) is small, so its mismatch spreads the limit by about plus or minus 7 % at fast_hot, where the nominal limit into 15 Ohm is highest.
+
+Fix: not made in this release; the row stands in signoff/pending. A lower nominal limit cuts into the 20 mA wake-up at slow_cold (doc/failures/inrush-limit.md), so the next attempt is a larger replica at the same current density, within the quiescent budget.
