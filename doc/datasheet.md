@@ -2,7 +2,7 @@
 
 ## 1 Description
 
-lirreg is a linear regulator macro on IHP SG13G2 for a switchable 1.2 V microcontroller core domain. It runs from 2.7 to 3.6 V on VIN and delivers 1.2 V at 0.1 to 20 mA into an off-chip 1 uF capacitor with 20 mOhm ESR, from -40 to 105 C. The output pole is dominant. A 1:1000 sense device beside the 5 mm sg13_hv PMOS pass device feeds load-tracking bias to the folded-cascode error amplifier and to the PMOS source follower that drives the pass gate, so the amplifier and gate poles rise with the crossover as the load grows. The output is trimmed in steps of 3.3 to 3.9 mV by a 4-bit code. A sequencer on the always-on VDDD supply wakes the bias, the amplifier and the pass gate in order and then asserts ready.
+lirreg is a linear regulator macro on IHP SG13G2 for a switchable 1.2 V microcontroller core domain. It runs from 2.7 to 3.6 V on VIN and delivers 1.2 V at 0.1 to 20 mA into an off-chip 1 uF capacitor with 20 mOhm ESR, from -40 to 105 C. The output pole is dominant. A 1:1000 sense device beside the 5 mm sg13_hv PMOS pass device feeds load-tracking bias to the folded-cascode error amplifier and to the PMOS source follower that drives the pass gate, so the amplifier and gate poles rise with the crossover as the load grows. The output is trimmed by a 4-bit code, in steps of 3.2 to 3.9 mV over the three corners (run F, section 4). A sequencer on the always-on VDDD supply wakes the bias, the amplifier and the pass gate in order and then asserts ready.
 
 The error amplifier, the gate buffer and the adaptive mirror are drawn in Magic from the kit's PCells (layout/), and every figure in this datasheet comes from a simulation in which those three blocks are their extracted layouts and every other block is its schematic (transistors, kit models, estimated wire loads between blocks), in the sign-off run named with each table. No figure here comes from the model, which is not built yet.
 
