@@ -23,7 +23,7 @@ set devices {
     XMFM      sg13_hv_nmos   1     1      2  NF     ICEIL  VSS     ceiling
     XMR3      sg13_hv_nmos   2     1      3  ILG    ILG    ILIM    limit
     XMLO      sg13_hv_nmos   2     1     40  VIN    ILG    AO      limit
-    XMFS      sg13_hv_nmos   2     0.5    1  ILIM   VOUT   NF      switch
+    XMFS      sg13_hv_nmos   2     2      1  ILIM   VOUT   NF      switch
     XMXS      sg13_hv_nmos   1     0.5    1  SENSE  AOFF   VSS     switch
     XMXL      sg13_hv_nmos   1     0.5    1  ILG    AOFF   VSS     switch
     XMXC      sg13_hv_nmos   1     0.5    1  ICEIL  AOFF   VSS     switch
@@ -75,6 +75,7 @@ set wide   {VSS VIN AO}
 
 set grid          0.005
 set finger_pitch  2.2
+set device_gap    0.8
 set track_pitch   0.7
 set track_width   0.3
 set stub_width    0.3
@@ -403,7 +404,9 @@ foreach {row gate_side rail matched plain} $rows {
         set rail_left($rail) [expr {min($rail_left($rail), $ix1)}]
         set rail_right($rail) [expr {max($rail_right($rail), $ix2)}]
         lappend placed [list $inst $nets]
-        set x [expr {$x + $finger_pitch}]
+        # a finger longer than the pitch allows (the fold-back switch) pushes
+        # the rest of its row along
+        set x [snap [expr {max($x + $finger_pitch, $x + ($ix2 - $ix1) + $device_gap)}]]
         incr index
     }
 

@@ -54,11 +54,15 @@ XCL    ILG   VSS   cap_cmim    w=20u l=20u                    $ 0.6 pF, holds LG
 * ---- fold-back: 2 of the 7.2 uA in the replica only while VOUT is up ----------
 * The replica diode sits at VDS = Vsg while the shorted pass device sees all of
 * VIN, so channel-length modulation lifts the short current well above the limit
-* set at the output's working voltage. Below about 0.7 V at VOUT the cascode
-* switch drops this share, the replica runs at 5.2 uA and the limit falls to
-* about 0.72 of its value; above it the limit is whole for a heavy wake-up.
+* set at the output's working voltage. With VOUT low the cascode switch drops
+* this share, the replica runs at 5.2 uA and the limit falls to about 0.72 of
+* its value; near the working output the limit is whole for a heavy wake-up.
+* The switch is long so that the share returns over a wide range of VOUT: at
+* L = 0.5 um the limit rose about as steeply as a 15 Ohm load line, and the
+* current into 15 Ohm spread past 50 mA under mismatch at fast_hot
+* (doc/failures/short-current.md).
 XMFM   NF    ICEIL VSS   VSS   sg13_hv_nmos w=2u  l=1u  ng=2    $ 2 x the 1 uA ceiling unit
-XMFS   ILIM  VOUT  NF    VSS   sg13_hv_nmos w=2u  l=0.5u ng=1   $ switch and cascode, gate on the output
+XMFS   ILIM  VOUT  NF    VSS   sg13_hv_nmos w=2u  l=2u  ng=1    $ switch and cascode, gate on the output, long for a gentle fold-back
 
 * ---- disable ------------------------------------------------------------------
 XMXS   SENSE AOFF  VSS   VSS   sg13_hv_nmos w=1u  l=0.5u ng=1
