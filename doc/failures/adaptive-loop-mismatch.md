@@ -33,3 +33,29 @@ The replica's density moves the gain at 5 mA (0.60 to 0.38 from 1 to 6 fingers) 
 ## Fix, or the reason for none
 
 Not made in this release. Bounding this loop needs the adaptive branch current kept out of the mirror load, for example PMOS sources from VIN that carry the sink share into D1 and AO so that the load sees only its floor, or shares balanced so that the branch current stays constant and the gain falls with load by another route. Either is a new amplifier and a new drawn block, and the loop, step and headroom rows must be re-run at every corner. The rows phase_margin_mismatch and adaptive_loop_bound stand in signoff/pending with their figures.
+
+## Third attempt: floors, share ratios and the mismatch's make-up
+
+Single-corner loop runs at slow_cold over the same 5 mismatch samples (`signoff sim signoff/lirreg.toml loop --corner slow_cold --at iload=... --samples 5`, on work trees of 423be48 with one change each; "extracted" means the three drawn blocks as in CI, "schematic" means `--schematic`). Figures are the slow-loop gain, nominal and then over the samples.
+
+| Change | Side | 1 mA | 5 mA | Other |
+|---|---|---|---|---|
+| none | extracted | 0.59; 0.14 to 1.20 | | |
+| none | schematic | 0.59; 0.12 to 0.82 | | |
+| branch floor 4 to 8 uA a side (XMOS 3 to 5 um) | extracted | 0.56; 0.42 to 2.13 | 0.44; -0.10 to 0.60 | |
+| the same | schematic | 0.54; -0.24 to 1.51 | | |
+| sink share 30 to 12 fingers, near half the tail share | schematic | no operating point; -1.54 to 3.01 | | branches starved at load |
+| tail share removed | schematic | 0.49; -1.82 to 2.96 | | loop gain 27.0 dB at 20 mA |
+| both shares halved (XMAT 12, XMAS 15) | schematic | 0.43; 0.00 to 0.88 | no operating point | loop gain 35.3 dB at 20 mA |
+| both shares removed | schematic | 0.09; -0.15 to 0.42 | 0.25; -0.04 to 0.76 | 37.3 deg at 5 mA, loop gain 27.7 dB at 20 mA |
+
+Sensitivities, from the nominal schematic run at slow_cold and 1 mA with one side's current raised 1 % through one finger's width: folding sinks +0.69, mirror load +0.36, input pair -0.30, cascodes 0.00. A 10 % change in any common-mode ratio (tail, sink share, sense diode, mirror-gate replica, floors) moved the gain by at most 0.03. With the floor at 8 uA the three differential figures fell to +0.21, +0.05 and -0.23, yet the same samples spread more, so the linear picture does not hold. On the schematic sample at 1.51 with the 8 uA floor, re-run with a private copy of the kit's model files in which some mismatch parameters were set to zero, threshold mismatch alone gave -0.46, length mismatch alone 0.37, mobility mismatch alone 0.55, PMOS mismatch alone 0.33 and NMOS mismatch alone 0.39 (nominal 0.54): the parts do not add up to the whole.
+
+What this shows:
+
+- The slow loop's nominal gain near 0.5 to 0.6 is structural. The sink share is what lets D1 follow AO down as the load rises, so that the short-L mirror load keeps its two sides at equal Vds. Without the amplifier's shares the loop is bounded over these samples (-0.15 to 0.76), but AO can no longer swing: at slow_cold the margin at 5 mA falls to 37 deg and the loop gain at 20 mA to 27.7 dB, both rows missed.
+- Raising the floor or changing the share ratios does not bound the spread over mismatch, and neither does a single device group: the spread comes from how threshold and length mismatch act together on a loop whose gain sits near one.
+
+## Fix, or the reason for none (after three attempts)
+
+Not made in this release. The next amplifier needs its output to swing without D1 following it: a cascoded PMOS mirror load, whose output resistance makes the two sides' Vds matter little, with the gain at heavy load set by a shunt at AO that grows with load instead of by the branch current. That is a new amplifier and a new drawn block. The rows phase_margin_mismatch and adaptive_loop_bound stay in signoff/pending with their best figures; their misses are at 1 mA, slow_cold, mismatch sample 5.

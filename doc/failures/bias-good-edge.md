@@ -16,3 +16,5 @@ Qualifying bias good on the settled core (0.5 uA into 1 pF on BGN) made BGN a ra
 The rows bias_good_order and bias_settle hold bias good against the tail floor at every corner.
 
 The same failure came back in a different bench. In the clean-clone CI run of 3041276, short-circuit mismatch sample 2 at fast_hot and 15 Ohm stopped with "timestep too small" at VIN, 19.6 us into its wake-up, about when bias good releases the clamp, as in the trim runs. The circuit changes above are in that run, but the short bench still raises its three enables together and keeps the default gmin. The row short_current_mismatch stands in signoff/pending.
+
+It came back once more after the fold-back switch was lengthened, which reorders the extracted adaptive mirror's devices and so every mismatch draw. In `signoff run signoff/lirreg.toml` on ee83b04 (run G, 07:07 UTC on 2026-12-25), trim sample 1 at tt stopped with "timestep too small ... trouble with node vin" at 17.8 us, inside the hysteresis snap of bias good (BGN falling from 1.56 to 1.40 V while BGOOD rose). Re-run by hand, the same deck finished with any one of three changes: the trapezoidal rule, 1 Ohm instead of 50 mOhm in the supply, or the feedback device XMGF at L = 4 um instead of 1 um. The last is the circuit's own: it cuts the feedback current about fourfold, so the snap is slower but still far stronger than the 0.125 uA load. With it all 20 trim samples at tt finished (`signoff sim signoff/lirreg.toml trim --corner tt --samples 20`), trimmed 1.1936 to 1.2056 V.
