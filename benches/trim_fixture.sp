@@ -42,7 +42,10 @@ Resr     nesr   0      20m
 * At slow_cold and 20 mA the output still moves by about 30 uV between 220 and
 * 300 us, under 1 % of a trim step, and by 0.3 mV at 180 us.
 .save v(vout)
+* Steps of at most 0.2 us keep the solver ahead of the bias-good snap, where a
+* few mismatch seeds stopped with steps grown to 1 us; the run takes about 15 %
+* longer (doc/failures/bias-good-edge.md).
 .control
-tran 1u 240u
+tran 1u 240u 0 0.2u
 meas tran vout_v avg v(vout) from=220u to=240u
 .endc

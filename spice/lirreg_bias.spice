@@ -57,7 +57,7 @@ XMGIN  BGOOD BGN   VSS   VSS   sg13_hv_nmos w=1u  l=0.5u ng=1
 * (a slow edge there stopped the trim bench's transient, note
 * doc/failures/bias-good-edge.md). XMGE opens the feedback at power-down, so
 * XMGH resets BGN.
-XMGF   BGN   BGOOD NGF   VSS   sg13_hv_nmos w=1u  l=2u  ng=1    $ feedback, far stronger than the 0.125 uA load; long to slow the snap
+XMGF   BGN   BGOOD NGF   VSS   sg13_hv_nmos w=1u  l=1u  ng=1    $ feedback, far stronger than the 0.125 uA load
 XMGE   NGF   BON   VSS   VSS   sg13_hv_nmos w=1u  l=1u  ng=1    $ on only while the bias is on
 
 * ---- power-down ---------------------------------------------------------------

@@ -17,4 +17,6 @@ The rows bias_good_order and bias_settle hold bias good against the tail floor a
 
 The same failure came back in a different bench. In the clean-clone CI run of 3041276, short-circuit mismatch sample 2 at fast_hot and 15 Ohm stopped with "timestep too small" at VIN, 19.6 us into its wake-up, about when bias good releases the clamp, as in the trim runs. The circuit changes above are in that run, but the short bench still raises its three enables together and keeps the default gmin. The row short_current_mismatch stands in signoff/pending.
 
-It came back once more after the fold-back switch was lengthened, which reorders the extracted adaptive mirror's devices and so every mismatch draw. In `signoff run signoff/lirreg.toml` on ee83b04 (run G, 07:07 UTC on 2026-12-25), trim sample 1 at tt stopped with "timestep too small ... trouble with node vin" at 17.8 us, inside the hysteresis snap of bias good (BGN falling from 1.56 to 1.40 V while BGOOD rose). Re-run by hand, the same deck finished with any one of three changes: the trapezoidal rule, 1 Ohm instead of 50 mOhm in the supply, or the feedback device XMGF at L = 4 um instead of 1 um. The last is the circuit's own: a longer feedback device carries less current, so the snap is slower but still far stronger than the 0.125 uA load. At L = 4 um all 20 trim samples at tt finished (`signoff sim signoff/lirreg.toml trim --corner tt --samples 20`, trimmed 1.1936 to 1.2056 V), but the whole sign-off run on 51a3274 (run H, 07:37 UTC) then lost two operating points at slow_cold, the supply-rejection bench and the planted fault's loop run at 20 mA, both at the transient ramp that finds the operating point. At L = 2 um the failing trim deck, the supply-rejection run at slow_cold (48.7 dB at 10 kHz) and the fault's loop run at slow_cold and 20 mA (20.8 dB, so the fault is caught) all finished, and XMGF is drawn at 2 um. The solver's failures at this edge come and go with small changes, so each whole run is read for them.
+It came back once more after the fold-back switch was lengthened, which reorders the extracted adaptive mirror's devices and so every mismatch draw. In `signoff run signoff/lirreg.toml` on ee83b04 (run G, 07:07 UTC on 2026-12-25), trim sample 1 at tt stopped with "timestep too small ... trouble with node vin" at 17.8 us, inside the hysteresis snap of bias good (BGN falling from 1.56 to 1.40 V while BGOOD rose). Re-run by hand, the same deck finished with any one of several small changes: the trapezoidal rule, 0.2 or 1 Ohm instead of 50 mOhm in the supply, 10 nF instead of 100 nF on VIN, steps of at most 0.2 or 0.5 us, or the feedback device XMGF longer. A longer XMGF was tried in two whole runs and only moved the failures: at L = 4 um (run H, 51a3274, 07:37 UTC) two operating points at slow_cold were lost, the supply-rejection bench and the planted fault's loop run at 20 mA, and at L = 2 um (run I, 0364452, 08:17 UTC) trim sample 10 at fast_hot stopped at the same snap and loop sample 5 at slow_cold and 5 mA lost its operating point.
+
+XMGF is therefore back at 1 um, as in run G, and the trim fixture limits its steps to 0.2 us, which made the failing deck about 15 % slower (8.8 against 7.7 s). With it the trim bench finished all 20 samples at each of the three corners (`signoff sim signoff/lirreg.toml trim --corner C --samples 20`), trimmed 1.1884 to 1.2062 V over the three. The other benches are unchanged from run G, where every run finished.
