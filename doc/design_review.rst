@@ -121,6 +121,7 @@ The review of the first cut raised findings C1 to C11 from its netlists, benches
 - run D: `signoff run signoff/lirreg.toml` started at 20:43 UTC on the work tree committed as 7c8409e and stopped by hand before its end; its wake-up and power-down runs had finished.
 - run C: the sign-off run inside .ci/run on a fresh clone of commit 3041276, started at 21:49 UTC; the figures below were read from its run folders and its spec check's printout.
 - run E: `signoff run signoff/lirreg.toml` started at 01:24 UTC on 2026-12-25 on commit 9638198, with the buffer and the adaptive mirror simulated from their extracted netlists with parallel unit fingers merged (design failure note Run time with the drawn blocks extracted). Its mismatch draws differ from run C's, because the merged netlist holds other instances.
+- run J: `signoff run signoff/lirreg.toml` started at 08:46 UTC on 2026-12-25 on commit 90db252, with the fold-back switch 2 um long and the short-circuit mismatch row at 15 and 25 Ohm. Every run finished, and nothing failed outside signoff/pending except that pending list's own short-circuit row, which the run met. The lengthened switch reorders the extracted adaptive mirror, so its mismatch draws differ from run E's. Runs G, H and I on the way there lost single runs to the solver at the bias-good snap (design failure note Trim runs stopped at the clamp release).
 
 A circuit fault is planted with the adaptive shares left out of the amplifier (tests/faults/no_adaptive_share.patch, in the schematic and the drawn mirror alike). In this circuit it does not cost phase margin: without the shares the amplifier's gain at 20 mA falls and the margin grows to 89 to 95 deg at the three corners. What it costs is loop gain at heavy load, 21.6 to 31.0 dB at 20 mA against 36.4 to 44.1 dB (single-corner loop runs on a copy of the work tree with the patch applied, against run C), so the fault is held by the row loop_gain_heavy (at least 30 dB at 20 mA). The load regulation from 0.1 to 20 mA, a row of its own (at most 8 mV), was 11.5 to 16.8 mV with the fault in run E's fault check against 4.4 to 5.0 mV without it.
 
@@ -147,7 +148,7 @@ A circuit fault is planted with the adaptive shares left out of the amplifier (t
      - Slow positive loop through the filtered tail and sink shares, moved by mismatch.
      - eats margin, misleads the loop figures
      - Bounded, not removed: the loop bench prints the DC and plateau gains apart and f_a from the plateau, and the slow loop's gain 1 - A_plateau/A_DC is a row (at most 0.8). A mismatch sample at 5 mA, slow_cold, first reached 0.98 with 7 deg of margin; the amplifier's pair, sinks and cascodes were written finger by finger as drawn (the kit draws mismatch once per instance) and the mirror-gate replica was widened to four follower fingers (0.60 to 0.42 nominal at slow_cold, 5 mA). The step bench prints its settling time to 1 mV after each edge.
-     - run B, 1 mA over 5 samples: phase margin 52.9 to 58.2 deg, slow-loop gain 0.06 to 0.75 (at most 0.8); nominal 0.42 at 5 mA. At 5 mA, sample 1 lost its operating point in run B (design failure note Loop bench losing its operating point on one mismatch sample). Run C, at 1 and 5 mA over 5 samples each: nine samples 49.6 to 58.2 deg, and sample 5 at 1 mA -42.0 deg with a slow-loop gain of 0.77, so the latch is not yet bounded over mismatch and the 0.8 bound did not catch it. The loop's post script read the slow-loop gain from magnitudes alone; it now keeps the sign of the DC gain, and the same data reads 1.23. Run E, 1 and 5 mA over 5 samples each: nine samples 51.0 to 58.0 deg with slow-loop gains -0.37 to 0.70, and sample 5 at 1 mA -39.7 deg with a slow-loop gain of 1.20. The loop is the mirror load's common-mode response to the sink share (design failure note Slow adaptive loop latching under mismatch); both rows are open in signoff/pending
+     - run B, 1 mA over 5 samples: phase margin 52.9 to 58.2 deg, slow-loop gain 0.06 to 0.75 (at most 0.8); nominal 0.42 at 5 mA. At 5 mA, sample 1 lost its operating point in run B (design failure note Loop bench losing its operating point on one mismatch sample). Run C, at 1 and 5 mA over 5 samples each: nine samples 49.6 to 58.2 deg, and sample 5 at 1 mA -42.0 deg with a slow-loop gain of 0.77, so the latch is not yet bounded over mismatch and the 0.8 bound did not catch it. The loop's post script read the slow-loop gain from magnitudes alone; it now keeps the sign of the DC gain, and the same data reads 1.23. Run E, 1 and 5 mA over 5 samples each: nine samples 51.0 to 58.0 deg with slow-loop gains -0.37 to 0.70, and sample 5 at 1 mA -39.7 deg with a slow-loop gain of 1.20. The loop is the mirror load's common-mode response to the sink share. A third attempt changed the floor, the share ratios and the amplifier's shares one at a time, and none bounded it over the samples without losing margin or loop gain elsewhere (design failure note Slow adaptive loop latching under mismatch). Run J, 1 and 5 mA over 5 samples each: nine samples 48.2 to 60.3 deg with slow-loop gains -0.65 to 0.68, and sample 5 at 1 mA -36.3 deg with 1.17; both rows are open in signoff/pending after three recorded attempts
    * - C4
      - Bias good rises on the start-up kick, before the tail floor settles.
      - eats margin of an unsafe case
@@ -161,8 +162,8 @@ A circuit fault is planted with the adaptive shares left out of the amplifier (t
    * - C6
      - Short row holds the output near 0 V only; 15 Ohm at fast_hot 1.7 mA under the limit; replica never run with mismatch.
      - eats margin
-     - short_current at 0.1, 15 and 25 Ohm at every corner and 15 Ohm over 10 mismatch samples at fast_hot. The replica stays one 1 um finger in lirreg_pass, beside the pass device: a whole 5 um finger at the same current density needs 36 uA through the replica, which breaks the 60 uA quiescent budget. The datasheet states the measured range.
-     - run A: short_current 26.9 to 47.8 mA over 0.1, 15 and 25 Ohm and every corner, worst at fast_hot, 15 Ohm (at most 50); over 10 mismatch samples at fast_hot 35.0 to 48.4 mA; limit_ripple at most 0.30 mA (at most 2). Run E: 26.9 to 47.8 mA over the three loads and corners; over 10 samples at fast_hot, 15 Ohm, 43.4 to 50.3 mA, one sample over the limit, open in signoff/pending
+     - short_current at 0.1, 15 and 25 Ohm at every corner, and 15 and 25 Ohm over 10 mismatch samples at fast_hot. The fold-back switch is 2 um long, because at 0.5 um the limit rose about as steeply as the 15 Ohm load line and the current there spread past 50 mA under mismatch (design failure note Short-circuit current above 50 mA). The replica stays one 1 um finger in lirreg_pass, beside the pass device: a whole 5 um finger at the same current density needs 36 uA through the replica, which breaks the 60 uA quiescent budget. The datasheet states the measured range.
+     - run A: short_current 26.9 to 47.8 mA over 0.1, 15 and 25 Ohm and every corner, worst at fast_hot, 15 Ohm (at most 50); over 10 mismatch samples at fast_hot 35.0 to 48.4 mA; limit_ripple at most 0.30 mA (at most 2). Run E: 26.9 to 47.8 mA over the three loads and corners; over 10 samples at fast_hot, 15 Ohm, 43.4 to 50.3 mA, one sample over the limit. Run J: 26.9 to 41.5 mA over the three loads and corners, worst at fast_hot, 25 Ohm; over 10 samples at fast_hot 35.9 to 40.2 mA into 15 Ohm and 39.7 to 42.6 mA into 25 Ohm; limit_ripple at most 0.088 mA
    * - C7
      - No top-level routing estimate on AO and VFB.
      - blocks the extracted re-simulation
