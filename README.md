@@ -92,8 +92,8 @@ The following table lists where each part lives.
 | layout/ | one Magic script per drawn block (error amplifier, buffer, adaptive mirror), run by `make layout` into build/layout/ |
 | crossings/ | configuration of `make crossings`, outside CI |
 | rtl/ | lirreg_sequencer.sv |
-| benches/ | ngspice benches run by the sign-off |
-| scripts/ | measurement post-scripts (Tcl), trim routine (Python), sequencer build, plot |
-| tests/ | tests of the measurement code and trim routine, planted faults |
+| benches/ | ngspice benches run by the sign-off, and the sequencer's reset test in Icarus |
+| scripts/ | measurement post-scripts (Tcl), trim routine (Python), sequencer build and reset test, plot |
+| tests/ | tests of the measurement code, trim routine and reset test, planted faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review, sizing runs and design failures |
