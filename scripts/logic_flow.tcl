@@ -63,6 +63,7 @@ proc main {arguments} {
         }
     }
     set log [file join $folder sta.log]
+    file delete {*}[glob -nocomplain -directory $folder {setup_*.rpt} {hold_*.rpt}]
     if {[catch {exec openroad -exit -no_init -no_splash [file join $here flow_sta.tcl] >& $log}]} {
         return -code error "timing run failed, see $log"
     }
