@@ -80,6 +80,8 @@ python3 -m pip install matplotlib pytest klayout && make demo
 make test
 ```
 
+The sequencer is placed and routed by the stock OpenROAD flow on sg13g2_stdcell, at its slow and fast Liberty corners with 5 % derates and a 1 MHz clock. `tclsh scripts/logic_flow.tcl DIR` runs it in DIR on two cores and prints the worst setup and hold slack over both corners and the detailed-route violations. A whole run takes about 70 s of wall time (synthesis 5, floorplan 10, placement 11, clock tree 8, routing 22, finish 15 s).
+
 CI runs `bash .ci/run`, which installs what it uses, builds the sequencer and the three drawn blocks (`make build`), runs `make test`, runs `signoff run` whole on each configuration in signoff/ and prints signoff/pending.
 
 ## Layout of the repository
@@ -92,8 +94,9 @@ The following table lists where each part lives.
 | layout/ | one Magic script per drawn block (error amplifier, buffer, adaptive mirror), run by `make layout` into build/layout/ |
 | crossings/ | configuration of `make crossings`, outside CI |
 | rtl/ | lirreg_sequencer.sv |
+| flow/ | settings and constraints of the sequencer's stock OpenROAD flow |
 | benches/ | ngspice benches run by the sign-off |
-| scripts/ | measurement post-scripts (Tcl), trim routine (Python), sequencer build, plot |
+| scripts/ | measurement post-scripts (Tcl), trim routine (Python), sequencer build and flow, plot |
 | tests/ | tests of the measurement code and trim routine, planted faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review, sizing runs and design failures |
