@@ -138,4 +138,4 @@ With GATE_EN, AMP_EN and BIAS_EN low the pass gate and the amplifier output are 
 
 ## 6 Verification
 
-The table of section 4 comes from run J. The error amplifier, buffer and adaptive mirror are drawn; each passes DRC, LVS and extraction and its own row in its configuration of kind analog (signoff/lirreg_erroramp.toml, lirreg_buffer.toml, lirreg_adaptive.toml), with the project's own LU.b and wide-metal spacing figures as rows. The shortest bench of each block was run at the crossings of the ranges outside CI (doc/crossings.md). Every item that fails stands in signoff/pending: the Verilog-A model, the sequencer's own bench, reset test and flow, the phase margin and slow-loop gain of one mismatch sample at slow_cold and 1 mA after three recorded attempts, the inrush stretch row, and two cases at the crossings. Only the last line SIGNOFF PASS of `signoff run` signs the macro off.
+The table of section 4 comes from run J. The error amplifier, buffer and adaptive mirror are drawn; each passes DRC, LVS and extraction and its own row in its configuration of kind analog (signoff/lirreg_erroramp.toml, lirreg_buffer.toml, lirreg_adaptive.toml), with the project's own LU.b and wide-metal spacing figures as rows. The shortest bench of each block was run at the crossings of the ranges outside CI (doc/crossings.md). The sequencer's reset test and its flow were added after run J, so the rows logic_reset, logic_setup_slack, logic_hold_slack and logic_routing read "not measured" in that table. Run alone with `signoff sim signoff/lirreg.toml logic_reset` and `logic_flow` on the branch that brought them, the reset test found no unknown output after reset in any of 17 states, and the routed sequencer had 798.7 ns of setup slack (slow corner), 0.147 ns of hold slack (fast corner) and no route violations. Every item that fails stands in signoff/pending: the Verilog-A model, the sequencer's self-checking bench, the phase margin and slow-loop gain of one mismatch sample at slow_cold and 1 mA after three recorded attempts, the inrush stretch row, and two cases at the crossings. Only the last line SIGNOFF PASS of `signoff run` signs the macro off.
