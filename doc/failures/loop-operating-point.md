@@ -11,3 +11,7 @@ The loop bench took its operating point from ngspice's transient ramp alone (opt
 The ramp now integrates by the trapezoidal rule (the AC runs do not depend on the method). Run by hand, the failing sample then gave a loop with |T| about 2.8e4 at 10 Hz, and tt at 5 mA gave the same injection ratios as before to five digits.
 
 A plain Newton try ahead of the ramp (optran 1 0 0 ...) was tried first and dropped: with an `op` command ahead of the first AC run to print the output, the first injection's ratio came out near 4.5e-4 at every load of a whole sign-off run (the AC run had linearised another state), and an `op` after the AC runs found the output at 0 V. Without a print of the output there is no check that a Newton try kept the regulating state, so the bench keeps the ramp, which is a wake-up and ends in that state.
+
+## Still seen on the schematic side
+
+In the schematic run that `make extracted` made on d163110 (09:35 UTC on 2026-12-25), mismatch sample 5 at slow_cold and 5 mA again lost its operating point in the ramp, so doc/extracted.md reads "not measured" for the two mismatch loop rows on that side. The extracted side, which CI runs, finished every loop run in run J. The same sample failed on the extracted side in run I, when only the bias-good feedback device differed, so the ramp is still sensitive at this sample; it is not mended in this release.
