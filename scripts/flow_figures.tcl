@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 package require json
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval flow_figures {
 
@@ -70,10 +71,8 @@ namespace eval flow_figures {
             return -code error "no corner slacks"
         }
         set least {}
-        foreach {corner slack} $slacks {
-            if {![string is double -strict $slack]} {
-                return -code error "$corner: slack $slack is not a number"
-            }
+        foreach {corner word} $slacks {
+            set slack [measure::number $word "$corner slack"]
             if {$least eq "" || $slack < $least} {
                 set least $slack
             }
@@ -107,11 +106,7 @@ namespace eval flow_figures {
         if {![dict exists $metrics $key]} {
             return -code error "final metrics hold no $key"
         }
-        set slack [dict get $metrics $key]
-        if {![string is double -strict $slack]} {
-            return -code error "$key is $slack, not a number"
-        }
-        return $slack
+        return [measure::number [dict get $metrics $key] $key]
     }
 
     proc read_text {path} {

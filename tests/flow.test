@@ -68,7 +68,7 @@ test flow-3.3 {no corners fail} -body {
 
 test flow-3.4 {a corner without a number fails} -body {
     flow_figures::worst {slow 0.42 fast {}}
-} -returnCodes error -result {fast: slack  is not a number}
+} -returnCodes error -result {fast slack "" is not a finite number}
 
 # ---- routing and final metrics ------------------------------------------------
 test flow-4.1 {violations after the last iteration} -body {
@@ -91,5 +91,9 @@ test flow-4.4 {the flow's own setup and hold slack} -body {
 test flow-4.5 {final metrics without a check fail} -body {
     flow_figures::flow_worst [case flow_route.json] setup
 } -returnCodes error -result {final metrics hold no finish__timing__setup__ws}
+
+test flow-4.6 {a slack that is not a finite number fails} -body {
+    flow_figures::worst {slow 0.42 fast nan}
+} -returnCodes error -result {fast slack "nan" is not a finite number}
 
 cleanupTests
