@@ -69,7 +69,7 @@ The following table is signoff's spec/table.md from the whole sign-off run `sign
 
 ## Tools
 
-The project needs ngspice 45 with the IHP SG13G2 PDK under PDK_ROOT, Magic (the drawn blocks are built by `make layout`), Icarus Verilog, Tcl 8.6, Python 3 with pytest, matplotlib and KLayout's Python module (the project's own rule script), and the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository. Only the last line of `signoff run`, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that every item that fails is listed in signoff/pending.
+The project needs ngspice 45 with the IHP SG13G2 PDK under PDK_ROOT, Magic (the drawn blocks are built by `make layout`), Icarus Verilog, Tcl 8.6 with tcllib, OpenROAD and Yosys with the stock OpenROAD flow under FLOW_HOME, Python 3 with pytest, matplotlib and KLayout's Python module (the project's own rule script), and the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository. Only the last line of `signoff run`, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that every item that fails is listed in signoff/pending.
 
 ## Set-up
 
@@ -80,7 +80,7 @@ python3 -m pip install matplotlib pytest klayout && make demo
 make test
 ```
 
-The sequencer is placed and routed by the stock OpenROAD flow on sg13g2_stdcell, at its slow and fast Liberty corners with 5 % derates and a 1 MHz clock. `tclsh scripts/logic_flow.tcl DIR` runs it in DIR on two cores and prints the worst setup and hold slack over both corners and the detailed-route violations. A whole run takes about 70 s of wall time (synthesis 5, floorplan 10, placement 11, clock tree 8, routing 22, finish 15 s).
+The sequencer is placed and routed by the stock OpenROAD flow on sg13g2_stdcell, at its slow and fast Liberty corners with 5 % derates and a 1 MHz clock. `tclsh scripts/logic_flow.tcl DIR` runs it in DIR on two cores and prints the worst setup and hold slack over both corners and the detailed-route violations. A whole run of `tclsh scripts/logic_flow.tcl` on the commit that added the flow (before its merge in ab685bd) took about 70 s of wall time (synthesis 5, floorplan 10, placement 11, clock tree 8, routing 22, finish 15 s), with 798.7 ns of setup slack, 0.147 ns of hold slack and no route violations.
 
 CI runs `bash .ci/run`, which installs what it uses, builds the sequencer and the three drawn blocks (`make build`), runs `make test`, runs `signoff run` whole on each configuration in signoff/ and prints signoff/pending.
 
