@@ -8,7 +8,7 @@
 * against VOUT.
 
 let stress_rail = v(vin)
-let stress_pass_v = vecmax(max(stress_rail - v(xdut.xcore.gate), v(xdut.xcore.gate) - v(vout)))
+let stress_pass_v = vecmax(max(stress_rail - v(xdut.gate), v(xdut.gate) - v(vout)))
 let stress_clamp_v = vecmax(max(v(xdut.xcore.xsw.clamp_off), stress_rail - v(xdut.xcore.xsw.clamp_off)))
 let stress_release_v = vecmax(max(max(v(xdut.xcore.xsw.release_n), stress_rail - v(xdut.xcore.xsw.release_n)), max(v(xdut.xcore.bgood), stress_rail - v(xdut.xcore.bgood))))
 let stress_shifter_v = vecmax(max(max(max(v(xdut.xcore.xsw.bias_x), stress_rail - v(xdut.xcore.xsw.bias_x)), max(v(xdut.xcore.xsw.bias_y), stress_rail - v(xdut.xcore.xsw.bias_y))), max(max(v(xdut.xcore.xsw.gate_x), stress_rail - v(xdut.xcore.xsw.gate_x)), max(v(xdut.xcore.xsw.gate_y), stress_rail - v(xdut.xcore.xsw.gate_y)))))

@@ -15,8 +15,8 @@ Rload    vout   0      {1.2/iload}
 .control
 optran 0 0 0 100n 300u 50u
 op
-let pass_vsg_v = v(vin) - v(xdut.xcore.gate)
-let follower_vsg_v = v(xdut.xcore.gate) - v(xdut.xcore.ao)
+let pass_vsg_v = v(vin) - v(xdut.gate)
+let follower_vsg_v = v(xdut.gate) - v(xdut.xcore.ao)
 let ao_v = v(xdut.xcore.ao)
 let reference_cascode_vds_v = v(xdut.xcore.d1) - v(xdut.xcore.xamp.f1)
 let output_cascode_vds_v = v(xdut.xcore.ao) - v(xdut.xcore.xamp.f2)

@@ -1,9 +1,9 @@
-* lirreg loop gain, Middlebrook double injection at the divider input
+* lirreg loop gain, Middlebrook double injection at the divider and at the pass gate
 * ------------------------------------------------------------------------------
 * loop.sp  --  phase margin at one load current
 * ------------------------------------------------------------------------------
 
-.param vdd=3.3 vddd=1.2 iload=1m vac=1 iac=0
+.param vdd=3.3 vddd=1.2 iload=1m
 .include lirreg_cells.inc
 .include fixture.inc
 
@@ -12,37 +12,55 @@ Renb     vddd   bias_en  1k
 Rena     vddd   amp_en   1k
 Reng     vddd   gate_en  1k
 
-Xdut vin 0 vddd vref vout vsns bias_en amp_en gate_en trim0 trim1 trim2 trim3 lirreg_core
+Xdut vin 0 vddd vref vout vsns drive gate bias_en amp_en gate_en trim0 trim1 trim2 trim3 lirreg_core
 
 * ---- load, resistive for a clean operating point ------------------------------
 Rload    vout   0      {1.2/iload}
 
-* ---- loop break: return side VOUT, input side the divider top -----------------
+* ---- divider break: return side VOUT, input side the divider top --------------
 Vret     vout   node   dc 0
-Vinj     node   vsns   dc 0 ac {vac}
-Iinj     0      node   dc 0 ac {iac}
+Vinj     node   vsns   dc 0 ac 0
+Iinj     0      node   dc 0 ac 0
+
+* ---- gate break: return side the follower, input side the pass gate -----------
+Vgret    drive  gnode  dc 0
+Vginj    gnode  gate   dc 0 ac 0
+Iginj    0      gnode  dc 0 ac 0
 
 .option method=trap reltol=1e-4 rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames
-* Gmin and source stepping stall on this circuit, so both operating points
-* come from the transient ramp straight away, by the trapezoidal rule: with
-* Gear the ramp lost the operating point of one slow_cold mismatch sample at
-* 5 mA (doc/failures/loop-operating-point.md). reset clears the setting.
+* Gmin and source stepping stall on this circuit, so every operating point
+* comes from the transient ramp, by the trapezoidal rule: with Gear the ramp
+* lost the operating point of one slow_cold mismatch sample at 5 mA
+* (doc/failures/loop-operating-point.md).
 optran 0 0 0 100n 300u 50u
-ac dec 20 10 100meg
-alterparam vac=0
-alterparam iac=1
-reset
-optran 0 0 0 100n 300u 50u
-ac dec 20 10 100meg
+
+* The sweep starts at 0.1 Hz so that the amplifier's own response is on an
+* axis at its first point even where its inner loop is within a few
+* thousandths of one (open-loop pole near 10 Hz).
+alter vinj acmag=1
+ac dec 20 0.1 100meg
+alter vinj acmag=0
+alter iinj acmag=1
+ac dec 20 0.1 100meg
+alter iinj acmag=0
+alter vginj acmag=1
+ac dec 20 0.1 100meg
+alter vginj acmag=0
+alter iginj acmag=1
+ac dec 20 0.1 100meg
+
 let tv = -ac1.v(vout) / ac1.v(vsns)
 let ti = -ac2.i(vret) / ac2.i(vinj)
-let av = ac1.v(xdut.gate) / ac1.v(xdut.vfb)
-let buffer = ac1.v(xdut.gate) / ac1.v(xdut.ao)
+let av = ac1.v(gate) / ac1.v(xdut.vfb)
+let buffer = ac1.v(gate) / ac1.v(xdut.ao)
 let divider = ac1.v(xdut.vfb) / ac1.v(vsns)
+let gv = -ac3.v(drive) / ac3.v(gate)
+let gi = -ac4.i(vgret) / ac4.i(vginj)
 wrdata middlebrook.dat tv ti
+wrdata gate.dat gv gi
 wrdata amp.dat av
 let bufdb = db(buffer)
 let bufref = bufdb[0] - 3

@@ -11,7 +11,7 @@
 Xdut vin 0 vddd vref vout bias_en amp_en gate_en trim0 trim1 trim2 trim3 lirreg
 
 .option method=gear reltol=1e-4
-.save v(vout) v(vin) v(xdut.xcore.gate) i(vsupply)
+.save v(vout) v(vin) v(xdut.gate) i(vsupply)
 .save v(xdut.xcore.xsw.clamp_off) v(xdut.xcore.xsw.release_n) v(xdut.xcore.bgood)
 .save v(xdut.xcore.xsw.bias_x) v(xdut.xcore.xsw.bias_y) v(xdut.xcore.xsw.gate_x) v(xdut.xcore.xsw.gate_y)
 .save v(xdut.xcore.bon) v(xdut.xcore.boff) v(xdut.xcore.aon) v(xdut.xcore.aoff)

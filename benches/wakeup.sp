@@ -17,7 +17,7 @@ Bload    vout   0      I = {iload} * min(1, max(v(vout), 0) / 0.6)
 * VIN arriving late turns the HV switches on within a few ns; steps under
 * 100 ns carry the solver through it (at 250 ns it stops near 235 us)
 .csparam vin_late={vin_at}
-.save v(vout) v(vin) v(ready) v(xdut.xcore.gate) i(vsupply)
+.save v(vout) v(vin) v(ready) v(xdut.gate) i(vsupply)
 .save v(xdut.xcore.xsw.clamp_off) v(xdut.xcore.xsw.release_n) v(xdut.xcore.bgood)
 .save v(xdut.xcore.xsw.bias_x) v(xdut.xcore.xsw.bias_y) v(xdut.xcore.xsw.gate_x) v(xdut.xcore.xsw.gate_y)
 .save v(xdut.xcore.bon) v(xdut.xcore.boff) v(xdut.xcore.aon) v(xdut.xcore.aoff)

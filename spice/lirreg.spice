@@ -3,16 +3,18 @@
 * ------------------------------------------------------------------------------
 
 .subckt lirreg VIN VSS VDDD VREF VOUT BIAS_EN AMP_EN GATE_EN TRIM0 TRIM1 TRIM2 TRIM3
-XCORE  VIN VSS VDDD VREF VOUT VOUT BIAS_EN AMP_EN GATE_EN TRIM0 TRIM1 TRIM2 TRIM3  lirreg_core
+XCORE  VIN VSS VDDD VREF VOUT VOUT GATE GATE BIAS_EN AMP_EN GATE_EN TRIM0 TRIM1 TRIM2 TRIM3  lirreg_core
 .ends lirreg
 
-* The core brings the divider's top out as VSNS, so the loop bench can break
-* the loop there and every other bench ties it to VOUT.
-.subckt lirreg_core VIN VSS VDDD VREF VOUT VSNS BIAS_EN AMP_EN GATE_EN TRIM0 TRIM1 TRIM2 TRIM3
+* The core brings out the divider's top (VSNS) and the follower's output
+* (DRIVE) apart from the nets they feed, so the loop bench can break the loop
+* at the divider or at the pass gate. Every other bench ties VSNS to VOUT and
+* DRIVE to GATE.
+.subckt lirreg_core VIN VSS VDDD VREF VOUT VSNS DRIVE GATE BIAS_EN AMP_EN GATE_EN TRIM0 TRIM1 TRIM2 TRIM3
 
 XBIAS  VIN VSS VREF BON BOFF ITAIL ISINK IBUF ICEIL ILIM ILG BGOOD      lirreg_bias
 XAMP   VIN VSS VFB VREF AO D1 MG ITAIL ISINK AON AOFF                  lirreg_erroramp
-XBUF   VIN VSS AO GATE IBUF AON D1 MG LA ILIM                            lirreg_buffer
+XBUF   VIN VSS AO DRIVE IBUF AON D1 MG LA ILIM                           lirreg_buffer
 XADP   VIN VSS VOUT SENSE ITAIL ISINK IBUF ICEIL ILIM ILG AO AON AOFF   lirreg_adaptive
 XPASS  VIN GATE VOUT SENSE LA                                            lirreg_pass
 XDIV   VSNS VFB VSS TRIM0 TRIM1 TRIM2 TRIM3                              lirreg_divider
