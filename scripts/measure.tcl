@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 namespace eval measure {
-    namespace export read_wrdata vector middlebrook loop_margin corner_frequency \
+    namespace export read_wrdata vector middlebrook open_loop_poles loop_margin corner_frequency \
         plateau slow_loop settling extremes
 }
 
@@ -268,43 +268,130 @@ proc measure::first_fall {frequencies response level} {
     return {}
 }
 
-# Crossover and phase margin of a loop gain T(f), written so that T is
-# positive real at low frequency for negative feedback. Returns a dict:
-# fc_hz, pm_deg, gain_db (at the lowest frequency).
-proc measure::loop_margin {frequencies loop} {
-    check_frequencies $frequencies $loop
-    set phases [unwrapped_phase $loop]
-    set start [lindex $phases 0]
-
-    # A loop whose gain at the lowest frequency is below -1 latches and has no
-    # margin. Its phase is counted from -180 deg and the margin is taken at the
-    # lowest phase before crossover, so it comes out at or below 0 deg.
-    set latches 0
-    if {abs($start) >= 150.0 && [cabs [lindex $loop 0]] > 1.0} {
-        set latches 1
-        set shift [expr {$start > 0.0 ? -360.0 : 0.0}]
-        set phases [lmap phase $phases {expr {$phase + $shift}}]
-        set start [lindex $phases 0]
-    } elseif {abs($start) >= 90.0} {
-        return -code error [format "T has a phase of %.1f deg at %g Hz, not near 0: the sweep starts too high or T has the wrong sign" \
-            $start [lindex $frequencies 0]]
+# A response swept in either order, as {frequencies values} rising in
+# frequency. Every value must be a pair of finite numbers.
+proc measure::rising {frequencies response} {
+    if {[llength $frequencies] != [llength $response]} {
+        return -code error "[llength $frequencies] frequencies but [llength $response] values"
     }
+    foreach value $response {
+        if {[llength $value] != 2} {
+            return -code error "\"$value\" is not a complex value {re im}"
+        }
+        foreach part $value {
+            number $part "part of the complex value \"$value\""
+        }
+    }
+    foreach frequency $frequencies {
+        number $frequency "frequency"
+    }
+    if {[llength $frequencies] > 1 && [lindex $frequencies 0] > [lindex $frequencies end]} {
+        set frequencies [lreverse $frequencies]
+        set response [lreverse $response]
+    }
+    check_frequencies $frequencies $response
+    list $frequencies $response
+}
+
+# Open-loop right-half-plane poles of the loop broken at the divider, from the
+# amplifier's own response with that break open (gate over feedback input).
+# An inner positive loop whose DC gain passes one puts a real pole in the right
+# half plane and turns the amplifier's DC gain over, so its phase at the lowest
+# frequency sits near 0 deg with none and near 180 deg with one. A response
+# off both axes there cannot be counted.
+proc measure::open_loop_poles {frequencies response {tolerance 5.0}} {
+    lassign [rising $frequencies $response] frequencies response
+    set phase [cdeg [lindex $response 0]]
+    if {abs($phase) <= $tolerance} {
+        return 0
+    }
+    if {180.0 - abs($phase) <= $tolerance} {
+        return 1
+    }
+    return -code error [format "the amplifier's phase is %.1f deg at %g Hz, more than %g deg off both axes, so its open-loop poles cannot be counted: start the sweep lower" \
+        $phase [lindex $frequencies 0] $tolerance]
+}
+
+# Crossover and phase margin of a loop gain T(f) with poles open-loop
+# right-half-plane poles, written so that T is positive real at low frequency
+# for negative feedback when poles is 0. Nyquist: the closed loop has
+# poles - N right-half-plane poles, where N counts the counter-clockwise turns
+# of 1 + T around the origin; over positive frequencies 1 + T turns by
+# N * 180 deg. The first point of T is placed on the branch nearest
+# -180 * poles deg and the phase is tracked from there, so a start just
+# either side of 180 deg reads alike. The margin is 180 deg plus the phase at
+# the last unity-gain crossing. Returns a dict: fc_hz, pm_deg, gain_db (at the
+# lowest frequency).
+proc measure::loop_margin {frequencies loop poles {start_tolerance 30.0} {step_limit 90.0}} {
+    if {![string is entier -strict $poles] || $poles < 0} {
+        return -code error "the count of open-loop right-half-plane poles must be a whole number, not \"$poles\""
+    }
+    lassign [rising $frequencies $loop] frequencies loop
+
+    # first point on its branch
+    set expected [expr {$poles ? -180.0 * $poles : 0.0}]
+    set raw [cdeg [lindex $loop 0]]
+    set first [expr {$raw + 360.0 * round(($expected - $raw) / 360.0)}]
+    if {abs($first - $expected) > $start_tolerance} {
+        return -code error [format "T starts at %.1f deg at %g Hz, which %d open-loop right-half-plane pole(s) do not explain (near %.0f deg expected)" \
+            $raw [lindex $frequencies 0] $poles $expected]
+    }
+    set phases [lmap phase [unwrapped_phase $loop] {expr {$phase + $first - $raw}}]
     set gain [decibels [cabs [lindex $loop 0]]]
 
-    set crossing [first_fall $frequencies $loop 1.0]
-    if {![llength $crossing]} {
-        return -code error [format "|T| never falls through 1 (%.1f dB at %g Hz, %.1f dB at %g Hz)" \
-            $gain [lindex $frequencies 0] [decibels [cabs [lindex $loop end]]] [lindex $frequencies end]]
+    # The turns are counted only on a sweep that ends below unity gain,
+    # where 1 + T has come back near 1.
+    set magnitudes [lmap value $loop {cabs $value}]
+    if {[lindex $magnitudes end] >= 1.0} {
+        return -code error [format "|T| is still %.1f dB at %g Hz, the end of the sweep, so it never reaches unity gain inside it" \
+            [decibels [lindex $magnitudes end]] [lindex $frequencies end]]
     }
-    lassign $crossing crossover fraction index
+
+    # turns of 1 + T around the origin
+    set turn 0.0
+    set previous [cdeg [cadd [lindex $loop 0] {1.0 0.0}]]
+    for {set k 1} {$k < [llength $loop]} {incr k} {
+        set angle [cdeg [cadd [lindex $loop $k] {1.0 0.0}]]
+        set step [expr {$angle - $previous}]
+        set step [expr {$step - 360.0 * round($step / 360.0)}]
+        if {abs($step) > $step_limit} {
+            return -code error [format "1 + T turns by %.0f deg between %g and %g Hz, too far to count its turns around -1" \
+                $step [lindex $frequencies $k-1] [lindex $frequencies $k]]
+        }
+        set turn [expr {$turn + $step}]
+        set previous $angle
+    }
+    set half_turns [expr {round($turn / 180.0)}]
+    if {abs($turn / 180.0 - $half_turns) > 0.25} {
+        return -code error [format "1 + T turns by %.1f deg over the sweep, not a whole number of half turns: the sweep does not reach both ends of the Nyquist curve" $turn]
+    }
+    set unstable [expr {$poles - $half_turns}]
+    if {$unstable != 0} {
+        return -code error [format "1 + T encircles the origin %d time(s) counter-clockwise against %d open-loop right-half-plane pole(s), so the closed loop has %d right-half-plane pole(s)" \
+            $half_turns $poles $unstable]
+    }
+
+    # last unity-gain crossing
+    set index -1
+    for {set k [expr {[llength $magnitudes] - 2}]} {$k >= 0} {incr k -1} {
+        if {[lindex $magnitudes $k] >= 1.0} {
+            set index $k
+            break
+        }
+    }
+    if {$index < 0} {
+        return -code error [format "|T| is below 1 throughout (%.1f dB at %g Hz), so the loop has no crossover" \
+            $gain [lindex $frequencies 0]]
+    }
+    set upper [decibels [lindex $magnitudes $index]]
+    set lower [decibels [lindex $magnitudes $index+1]]
+    set fraction [expr {$upper / ($upper - $lower)}]
+    set low [expr {log10([lindex $frequencies $index])}]
+    set high [expr {log10([lindex $frequencies $index+1])}]
+    set crossover [expr {10.0 ** ($low + $fraction * ($high - $low))}]
     set before [lindex $phases $index]
     set after [lindex $phases $index+1]
     set phase [expr {$before + $fraction * ($after - $before)}]
-    if {$latches} {
-        foreach earlier [lrange $phases 0 $index] {
-            set phase [expr {min($phase, $earlier)}]
-        }
-    }
     dict create fc_hz $crossover pm_deg [expr {180.0 + $phase}] gain_db $gain
 }
 

@@ -237,56 +237,69 @@ test middlebrook-2.3 {no points} -body {
 # Crossover and phase margin
 # ------------------------------------------------------------------------------
 
+# The same read with the sweep reversed; both must agree to the last digit
+proc read_both {frequencies loop poles} {
+    set forward [measure::loop_margin $frequencies $loop $poles]
+    set backward [measure::loop_margin [lreverse $frequencies] [lreverse $loop] $poles]
+    if {$forward ne $backward} {
+        return -code error "the two sweep orders differ: $forward against $backward"
+    }
+    return $forward
+}
+
 test margin-1.1 {two poles, 60 dB, 100 Hz and 200 kHz} -body {
     set frequencies [log_sweep 1.0 1e8 40]
-    set result [measure::loop_margin $frequencies [poles_sweep 1000.0 {100.0 2e5} $frequencies]]
+    set result [read_both $frequencies [poles_sweep 1000.0 {100.0 2e5} $frequencies] 0]
     lassign [poles_margin 1000.0 {100.0 2e5}] crossover margin
     list [near_relative [dict get $result fc_hz] $crossover 0.005] \
         [near [dict get $result pm_deg] $margin 0.2] \
         [near [dict get $result gain_db] 60.0 0.01] [expr {$margin > 30.0 && $margin < 70.0}]
 } -result {1 1 1 1}
 
-test margin-1.2 {three poles past -180 deg: negative margin, phase unwrapped} -body {
+test margin-1.2 {three poles past -180 deg: two closed-loop poles in the right half plane, no number} -body {
     set frequencies [log_sweep 1.0 1e8 40]
-    set poles {10.0 1e3 1e3}
-    set result [measure::loop_margin $frequencies [poles_sweep 1000.0 $poles $frequencies]]
-    lassign [poles_margin 1000.0 $poles] crossover margin
-    list [near_relative [dict get $result fc_hz] $crossover 0.005] \
-        [near [dict get $result pm_deg] $margin 0.3] [expr {$margin < -10.0}]
-} -result {1 1 1}
+    read_both $frequencies [poles_sweep 1000.0 {10.0 1e3 1e3} $frequencies] 0
+} -returnCodes error -match glob -result {1 + T encircles the origin -2 time(s) counter-clockwise against 0 open-loop right-half-plane pole(s), so the closed loop has 2 right-half-plane pole(s)}
 
 test margin-1.3 {interpolation in log f: 20 dB to -20 dB over one decade} -body {
-    dict get [measure::loop_margin {1e3 1e4 1e5} [real_response {10.0 1.0e-1 1.0e-2}]] fc_hz
+    dict get [read_both {1e3 1e4 1e5} [real_response {10.0 1.0e-1 1.0e-2}] 0] fc_hz
 } -match glob -result {3162.27766*}
 
-test margin-2.1 {first fall taken when a later fall follows} -body {
+test margin-2.1 {the last crossing is read where an earlier fall and rise come first} -body {
     set frequencies {1e3 1e4 1e5 1e6 1e7}
-    set early [dict get [measure::loop_margin $frequencies [real_response {10.0 0.1 10.0 10.0 0.1}]] fc_hz]
-    set late [dict get [measure::loop_margin $frequencies [real_response {10.0 10.0 10.0 10.0 0.1}]] fc_hz]
+    set early [dict get [read_both $frequencies [real_response {10.0 0.1 0.1 0.1 0.01}] 0] fc_hz]
+    set late [dict get [read_both $frequencies [real_response {10.0 0.1 10.0 10.0 0.1}] 0] fc_hz]
     list [near_relative $early 3162.28 1e-5] [near_relative $late 3162277.66 1e-7]
 } -result {1 1}
 
 test margin-2.2 {a rise through 1 is not a crossover} -body {
-    dict get [measure::loop_margin {1e3 1e4 1e5 1e6} [real_response {0.5 0.5 10.0 0.1}]] fc_hz
+    dict get [read_both {1e3 1e4 1e5 1e6} [real_response {0.5 0.5 10.0 0.1}] 0] fc_hz
 } -match glob -result {316227.766*}
 
 test margin-3.1 {never falls through 1} -body {
-    measure::loop_margin {1e3 1e4 1e5} [real_response {100.0 10.0 2.0}]
-} -returnCodes error -match glob -result {|T| never falls through 1*}
+    measure::loop_margin {1e3 1e4 1e5} [real_response {100.0 10.0 2.0}] 0
+} -returnCodes error -match glob -result {|T| is still 6.0 dB at 100000 Hz, the end of the sweep*}
 
 test margin-3.2 {below 1 throughout} -body {
-    measure::loop_margin {1e3 1e4 1e5} [real_response {0.9 0.5 0.1}]
-} -returnCodes error -match glob -result {|T| never falls through 1*}
+    measure::loop_margin {1e3 1e4 1e5} [real_response {0.9 0.5 0.1}] 0
+} -returnCodes error -match glob -result {|T| is below 1 throughout*}
 
-test margin-3.3 {T of the wrong sign latches: margin at most 0, below the true loop by 180 deg} -body {
+test margin-3.3 {T of the wrong sign with no open-loop pole is refused, in both orders} -body {
     set frequencies [log_sweep 1.0 1e8 20]
-    set loop [poles_sweep 1000.0 {100.0 2e5} $frequencies]
-    set right [dict get [measure::loop_margin $frequencies $loop] pm_deg]
-    set wrong [dict get [measure::loop_margin $frequencies [lmap value $loop {
+    set loop [lmap value [poles_sweep 1000.0 {100.0 2e5} $frequencies] {
         list [expr {-[lindex $value 0]}] [expr {-[lindex $value 1]}]
-    }]] pm_deg]
-    list [expr {$wrong < 0.0}] [format %.1f [expr {$right - $wrong}]]
-} -result {1 180.0}
+    }]
+    set messages {}
+    foreach order {forward backward} {
+        if {$order eq "backward"} {
+            set frequencies [lreverse $frequencies]
+            set loop [lreverse $loop]
+        }
+        catch {measure::loop_margin $frequencies $loop 0} message
+        lappend messages [string match {T starts at 179.4 deg at 1 Hz, which 0 open-loop right-half-plane pole(s) do not explain*} $message]
+    }
+    set messages
+} -result {1 1}
 
 test margin-3.6 {phase near 120 deg at the start is no loop gain} -body {
     set frequencies [log_sweep 1.0 1e8 20]
@@ -294,16 +307,188 @@ test margin-3.6 {phase near 120 deg at the start is no loop gain} -body {
         set re [lindex $value 0]
         set im [lindex $value 1]
         list [expr {-0.5 * $re - 0.866 * $im}] [expr {0.866 * $re - 0.5 * $im}]
-    }]
-} -returnCodes error -match glob -result {T has a phase of 119.*}
+    }] 0
+} -returnCodes error -match glob -result {T starts at 119.* deg at 1 Hz, which 0 open-loop*}
 
 test margin-3.4 {frequencies out of order} -body {
-    measure::loop_margin {1e3 1e5 1e4} [real_response {10.0 1.0 0.1}]
+    measure::loop_margin {1e3 1e5 1e4} [real_response {10.0 1.0 0.1}] 0
 } -returnCodes error -match glob -result {frequencies must be positive and rising*}
 
 test margin-3.5 {unequal lengths} -body {
-    measure::loop_margin {1e3 1e4} [real_response {10.0 1.0 0.1}]
+    measure::loop_margin {1e3 1e4} [real_response {10.0 1.0 0.1}] 0
 } -returnCodes error -result {2 frequencies but 3 values}
+
+test margin-3.7 {a garbled value} -body {
+    measure::loop_margin {1e3 1e4 1e5} {{10.0 0.0} {1.0 nan} {0.1 0.0}} 0
+} -returnCodes error -result {part of the complex value "1.0 nan" "nan" is not a finite number}
+
+test margin-3.8 {a value with one part} -body {
+    measure::loop_margin {1e3 1e4 1e5} {{10.0 0.0} {1.0} {0.1 0.0}} 0
+} -returnCodes error -result {"1.0" is not a complex value {re im}}
+
+test margin-3.9 {a pole count that is no whole number} -body {
+    measure::loop_margin {1e3 1e4 1e5} [real_response {10.0 1.0 0.1}] 0.5
+} -returnCodes error -match glob -result {the count of open-loop right-half-plane poles must be a whole number*}
+
+# ------------------------------------------------------------------------------
+# Loops with an inner positive loop, T = A / (1 - L)
+# ------------------------------------------------------------------------------
+
+# A = gain / ((1 + jf/fo)(1 + jf/f2)) and L = inner / (1 + jf/ff), the
+# regulator's loop seen from the divider with the adaptive loop closed. Near
+# slow_cold at 1 mA: 66 dB, output pole 105 Hz, amplifier pole 300 kHz,
+# filter corner 8 kHz.
+set inner_shape {2000.0 105.0 3e5 8e3}
+
+proc inner_response {shape inner frequency} {
+    lassign $shape gain output second filter
+    set forward [poles_response $gain [list $output $second] $frequency]
+    set ratio [expr {$frequency / $filter}]
+    measure::cmul $forward [measure::cdiv [list 1.0 $ratio] [list [expr {1.0 - $inner}] $ratio]]
+}
+
+proc inner_sweep {shape inner frequencies} {
+    lmap frequency $frequencies {inner_response $shape $inner $frequency}
+}
+
+# Phase from the transfer function's factors, continuous from DC: the factor
+# 1 - L0 + jf/ff is taken with atan2, which runs from 180 deg at DC when L0 is
+# above one.
+proc inner_phase {shape inner frequency} {
+    lassign $shape gain output second filter
+    set ratio [expr {$frequency / $filter}]
+    set radians [expr {-atan($frequency / $output) - atan($frequency / $second)
+                       + atan($ratio) - atan2($ratio, 1.0 - $inner)}]
+    expr {$radians * 180.0 / acos(-1.0)}
+}
+
+# Last crossing of |T| through 1 by a fine scan down from the top and
+# bisection, and the margin from the continuous phase
+proc inner_margin {shape inner} {
+    set frequencies [lreverse [log_sweep 1e-2 1e9 400]]
+    set high [lindex $frequencies 0]
+    foreach frequency [lrange $frequencies 1 end] {
+        if {[measure::cabs [inner_response $shape $inner $frequency]] >= 1.0} {
+            set low $frequency
+            break
+        }
+        set high $frequency
+    }
+    for {set k 0} {$k < 200} {incr k} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[measure::cabs [inner_response $shape $inner $middle]] >= 1.0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    list $low [expr {180.0 + [inner_phase $shape $inner $low]}]
+}
+
+foreach {label inner} {1 0.6 2 1.17 3 1.03 4 1.01} {
+    test nyquist-1.$label "A/(1 - L) at L0 = $inner: margin at the last crossing, both orders" -body {
+        set frequencies [log_sweep 0.1 1e8 40]
+        set loop [inner_sweep $inner_shape $inner $frequencies]
+        set poles [expr {$inner > 1.0 ? 1 : 0}]
+        set result [read_both $frequencies $loop $poles]
+        lassign [inner_margin $inner_shape $inner] crossover margin
+        list [near_relative [dict get $result fc_hz] $crossover 0.003] \
+            [near [dict get $result pm_deg] $margin 0.3] \
+            [expr {$margin > 45.0 && $margin < 70.0}]
+    } -result {1 1 1}
+}
+
+test nyquist-1.5 {L0 = 1.01 and 1.03 start either side of 180 deg and both read near 55 deg} -body {
+    set frequencies [log_sweep 1.0 1e8 20]
+    set starts {}
+    set margins {}
+    foreach inner {1.01 1.03} {
+        set loop [inner_sweep $inner_shape $inner $frequencies]
+        lappend starts [expr {[measure::cdeg [lindex $loop 0]] > 0.0}]
+        lappend margins [expr {round([dict get [read_both $frequencies $loop 1] pm_deg])}]
+    }
+    list $starts [expr {abs([lindex $margins 0] - [lindex $margins 1]) < 2}] \
+        [expr {[lindex $margins 0] > 45 && [lindex $margins 0] < 70}]
+} -result {{0 1} 1 1}
+
+test nyquist-1.6 {L0 = 1.17 read with no open-loop pole is refused} -body {
+    set frequencies [log_sweep 0.1 1e8 20]
+    measure::loop_margin $frequencies [inner_sweep $inner_shape 1.17 $frequencies] 0
+} -returnCodes error -match glob -result {T starts at * deg at 0.1 Hz, which 0 open-loop right-half-plane pole(s) do not explain (near 0 deg expected)}
+
+test nyquist-2.1 {too little gain, 1 + A below L0: unstable, in both orders} -body {
+    set shape [lreplace $inner_shape 0 0 0.1]
+    set frequencies [log_sweep 0.1 1e8 20]
+    set loop [inner_sweep $shape 1.17 $frequencies]
+    set results {}
+    catch {measure::loop_margin $frequencies $loop 1} message
+    lappend results $message
+    catch {measure::loop_margin [lreverse $frequencies] [lreverse $loop] 1} message
+    lappend results $message
+    lsort -unique $results
+} -result {{1 + T encircles the origin 0 time(s) counter-clockwise against 1 open-loop right-half-plane pole(s), so the closed loop has 1 right-half-plane pole(s)}}
+
+test nyquist-2.2 {crossover below the open-loop pole: unstable} -body {
+    set frequencies [log_sweep 0.1 1e8 40]
+    measure::loop_margin $frequencies [inner_sweep {10.0 1e3 1e8 8e3} 3.0 $frequencies] 1
+} -returnCodes error -match glob -result {*so the closed loop has 2 right-half-plane pole(s)}
+
+test nyquist-2.3 {a true latch: positive feedback around the outer loop, no inner loop} -body {
+    set frequencies [log_sweep 0.1 1e8 20]
+    set loop [lmap value [poles_sweep 2000.0 {105.0 3e5} $frequencies] {
+        list [expr {-[lindex $value 0]}] [expr {-[lindex $value 1]}]
+    }]
+    set results {}
+    foreach poles {0 1} {
+        catch {measure::loop_margin $frequencies $loop $poles} message
+        lappend results [string range $message 0 40]
+    }
+    set results
+} -result {{T starts at 179.9 deg at 0.1 Hz, which 0 } {1 + T encircles the origin -1 time(s) cou}}
+
+test nyquist-2.4 {a sweep cut before the crossover} -body {
+    set frequencies [log_sweep 0.1 1e4 20]
+    measure::loop_margin $frequencies [inner_sweep $inner_shape 1.17 $frequencies] 1
+} -returnCodes error -match glob -result {|T| is still * dB at 10000 Hz, the end of the sweep, so it never reaches unity gain inside it}
+
+test nyquist-2.5 {a sweep too coarse to follow 1 + T} -body {
+    measure::loop_margin {0.1 1e8} [inner_sweep $inner_shape 1.17 {0.1 1e8}] 1
+} -returnCodes error -match glob -result {1 + T turns by * deg between 0.1 and 1e+08 Hz*}
+
+# ------------------------------------------------------------------------------
+# Open-loop poles from the amplifier's own response
+# ------------------------------------------------------------------------------
+
+# The amplifier with its inner loop: 300 / (1 - L) with one pole at 700 kHz
+proc amplifier_sweep {inner frequencies} {
+    lmap frequency $frequencies {
+        inner_response {300.0 7e5 1e12 8e3} $inner $frequency
+    }
+}
+
+test poles-1.1 {no inner loop, a loop of 0.6, 1.17 and 1.001, both orders} -body {
+    set frequencies [log_sweep 0.1 1e8 20]
+    set counts {}
+    foreach inner {0.0 0.6 1.17 1.001} {
+        set response [amplifier_sweep $inner $frequencies]
+        lappend counts [measure::open_loop_poles $frequencies $response] \
+            [measure::open_loop_poles [lreverse $frequencies] [lreverse $response]]
+    }
+    set counts
+} -result {0 0 0 0 1 1 1 1}
+
+test poles-2.1 {an inner loop of 1.001 swept from 10 Hz is off both axes} -body {
+    set frequencies [log_sweep 10.0 1e8 20]
+    measure::open_loop_poles $frequencies [amplifier_sweep 1.001 $frequencies]
+} -returnCodes error -match glob -result {the amplifier's phase is * deg at 10 Hz, more than 5 deg off both axes*}
+
+test poles-2.2 {a garbled response} -body {
+    measure::open_loop_poles {0.1 1.0} {{300.0 0.0} {x 0.0}}
+} -returnCodes error -match glob -result {part of the complex value*}
+
+test poles-2.3 {no points} -body {
+    measure::open_loop_poles {} {}
+} -returnCodes error -match glob -result {a response needs at least two frequencies}
 
 test corner-1.1 {single pole at 1 MHz, 40 dB} -body {
     set frequencies [log_sweep 1e3 1e9 20]
@@ -503,12 +688,13 @@ test loop-1.1 {ngspice toy loop ran} -body {
     if {$toy_status} {
         return "ngspice failed: $toy_message"
     }
-    list $toy_status [file exists [file join $toy middlebrook.dat]] [file exists [file join $toy amp.dat]]
-} -result {0 1 1}
+    list $toy_status [file exists [file join $toy middlebrook.dat]] [file exists [file join $toy amp.dat]] \
+        [file exists [file join $toy gate.dat]]
+} -result {0 1 1 1}
 
-test loop-1.2 {Tv and Ti combine to the closed-form T at every point} -body {
-    set data [measure::read_wrdata [file join $toy middlebrook.dat]]
-    set loop [measure::middlebrook [measure::vector $data tv complex] [measure::vector $data ti complex]]
+proc toy_error {file first second} {
+    set data [measure::read_wrdata [file join $::toy $file]]
+    set loop [measure::middlebrook [measure::vector $data $first complex] [measure::vector $data $second complex]]
     set worst 0.0
     foreach frequency [dict get $data x] value $loop {
         set expected [toy_loop $frequency]
@@ -517,7 +703,15 @@ test loop-1.2 {Tv and Ti combine to the closed-form T at every point} -body {
         set worst [expr {max($worst, $error)}]
     }
     list [llength $loop] [expr {$worst < 1e-5}]
-} -result {141 1}
+}
+
+test loop-1.2 {Tv and Ti combine to the closed-form T at every point} -body {
+    toy_error middlebrook.dat tv ti
+} -result {181 1}
+
+test loop-1.4 {the gate break combines to the same T} -body {
+    toy_error gate.dat gv gi
+} -result {181 1}
 
 test loop-1.3 {figures against the closed form} -body {
     lassign [run_script loop_post.tcl $toy] code output errors
@@ -532,36 +726,67 @@ test loop-1.3 {figures against the closed form} -body {
     list $code [dict keys $found] \
         [near_relative [dict get $found fc_hz] $low 0.003] \
         [near [dict get $found pm_deg] $margin 0.1] \
-        [near [dict get $found loop_gain_db] [expr {20 * log10([measure::cabs [toy_loop 10.0]])}] 0.01] \
+        [near [dict get $found loop_gain_db] [expr {20 * log10([measure::cabs [toy_loop 0.1]])}] 0.01] \
+        [expr {[dict get $found open_loop_poles] == 0}] \
+        [near_relative [dict get $found fc_gate_hz] $low 0.003] \
+        [near [dict get $found pm_gate_deg] $margin 0.1] \
         [near [dict get $found a_dc_db] 60.0 0.01] \
         [near [dict get $found a_plateau_db] 60.0 0.01] \
         [near_relative [dict get $found fa_hz] 1e6 0.003] \
         [near [dict get $found adaptive_loop] 0.0 0.002] $errors
-} -result {0 {pm_deg fc_hz loop_gain_db a_dc_db a_plateau_db fa_hz adaptive_loop} 1 1 1 1 1 1 1 {}}
+} -result {0 {pm_deg fc_hz loop_gain_db open_loop_poles pm_gate_deg fc_gate_hz a_dc_db a_plateau_db fa_hz adaptive_loop} 1 1 1 1 1 1 1 1 1 1 {}}
 
-test loop-2.1 {without amp.dat: three figures and a note} -body {
-    set folder [fresh_folder noamp]
-    file copy [file join $toy middlebrook.dat] $folder
+# A folder holding the toy's files, less one and with others in their place
+proc toy_folder {name leave args} {
+    set folder [fresh_folder $name]
+    foreach file {middlebrook.dat amp.dat gate.dat} {
+        if {$file ne $leave} {
+            file copy [file join $::toy $file] $folder
+        }
+    }
+    foreach {file text} $args {
+        write_file [file join $folder $file] $text
+    }
+    return $folder
+}
+
+test loop-2.1 {without amp.dat the open-loop poles are not assumed} -body {
+    lassign [run_script loop_post.tcl [toy_folder noamp amp.dat]] code output errors
+    list $code $output [string match {loop_post: no such file: *amp.dat} $errors]
+} -result {1 {} 1}
+
+test loop-2.8 {without gate.dat} -body {
+    lassign [run_script loop_post.tcl [toy_folder nogate gate.dat]] code output errors
+    list $code $output [string match {loop_post: no such file: *gate.dat} $errors]
+} -result {1 {} 1}
+
+test loop-2.9 {an amplifier turned over against a loop that starts at 0 deg} -body {
+    set folder [toy_folder turned amp.dat]
+    set data [measure::read_wrdata [file join $::toy amp.dat]]
+    set lines [list " frequency av av"]
+    foreach frequency [dict get $data x] value [measure::vector $data av complex] {
+        lappend lines [format " %.10e %.10e %.10e" $frequency [expr {-[lindex $value 0]}] [expr {-[lindex $value 1]}]]
+    }
+    write_file [file join $folder amp.dat] "[join $lines \n]\n"
     lassign [run_script loop_post.tcl $folder] code output errors
-    list $code [dict keys [figures $output]] [string match {loop_post: no amp.dat*} $errors]
-} -result {0 {pm_deg fc_hz loop_gain_db} 1}
+    list $code $output [string match {loop_post: T starts at * deg at 0.1 Hz, which 1 open-loop right-half-plane pole(s) do not explain*} $errors]
+} -result {1 {} 1}
 
 test loop-2.2 {missing middlebrook.dat} -body {
-    set folder [fresh_folder nodata]
-    file copy [file join $toy amp.dat] $folder
+    set folder [toy_folder nodata middlebrook.dat]
     lassign [run_script loop_post.tcl $folder] code output errors
     list $code $output [string match {loop_post: no such file: *middlebrook.dat} $errors]
 } -result {1 {} 1}
 
 test loop-2.3 {tv and ti absent from middlebrook.dat} -body {
-    set folder [fresh_folder notv]
+    set folder [toy_folder notv middlebrook.dat]
     file copy [file join $cases rc_ac.dat] [file join $folder middlebrook.dat]
     lassign [run_script loop_post.tcl $folder] code output errors
     list $code $output $errors
 } -result {1 {} {loop_post: no vector tv (the file holds: v(out), gain)}}
 
 test loop-2.4 {ti absent from middlebrook.dat} -body {
-    set folder [fresh_folder noti]
+    set folder [toy_folder noti middlebrook.dat]
     write_file [file join $folder middlebrook.dat] \
         " frequency tv tv\n 1.0e+00 1.0e+02 0.0e+00\n 1.0e+09 1.0e-02 0.0e+00\n"
     lassign [run_script loop_post.tcl $folder] code output errors
@@ -569,7 +794,7 @@ test loop-2.4 {ti absent from middlebrook.dat} -body {
 } -result {1 {} {loop_post: no vector ti (the file holds: tv)}}
 
 test loop-2.5 {tv written as a real vector} -body {
-    set folder [fresh_folder realtv]
+    set folder [toy_folder realtv middlebrook.dat]
     write_file [file join $folder middlebrook.dat] \
         " frequency tv ti ti\n 1.0e+00 1.0e+02 1.0e+03 0.0e+00\n 1.0e+09 1.0e-02 1.0e+03 0.0e+00\n"
     lassign [run_script loop_post.tcl $folder] code output errors
@@ -577,8 +802,7 @@ test loop-2.5 {tv written as a real vector} -body {
 } -result {1 {} {loop_post: vector tv is real, complex expected}}
 
 test loop-2.6 {garbled amp.dat fails the run} -body {
-    set folder [fresh_folder badamp]
-    file copy [file join $toy middlebrook.dat] $folder
+    set folder [toy_folder badamp amp.dat]
     file copy [file join $cases wrdata_columns.dat] [file join $folder amp.dat]
     lassign [run_script loop_post.tcl $folder] code output errors
     list $code $output [string match {loop_post: *amp.dat line 3: 3 columns*} $errors]

@@ -59,3 +59,7 @@ What this shows:
 ## Fix, or the reason for none (after three attempts)
 
 Not made in this release. The next amplifier needs its output to swing without D1 following it: a cascoded PMOS mirror load, whose output resistance makes the two sides' Vds matter little, with the gain at heavy load set by a shunt at AO that grows with load instead of by the branch current. That is a new amplifier and a new drawn block. The rows phase_margin_mismatch and adaptive_loop_bound stay in signoff/pending with their best figures; their misses are at 1 mA, slow_cold, mismatch sample 5.
+
+## What the rows measure, after the read was mended
+
+The -36.3 deg of phase_margin_mismatch was a misread of a stable loop with one open-loop right-half-plane pole (note Stable loop read as unstable at an open-loop pole). Read by Nyquist, sample 5 at slow_cold and 1 mA has 54.2 deg at the divider and 61.1 deg at the pass gate. The slow-loop gain is the amplifier's own loop with the regulator's loop open, not a stability criterion of the regulator, so the conclusion above that a new amplifier is needed is withdrawn. adaptive_loop_bound keeps its limit of 0.8 and stays in signoff/pending at 1.17 after the three attempts recorded here. Above one the amplifier alone is bistable, which matters where the regulator's loop is open or saturated, and those cases are run at the worst sample as their own records.
