@@ -28,14 +28,14 @@ Bload    vout   0      I = v(iset) * min(1, max(v(vout), 0) / 0.6)
 .control
 set wr_singlescale
 set wr_vecnames
-* The dip is about 0.6 mV and its settling band 60 uV, below what reltol=1e-4
-* resolves at 1.2 V. reltol=1e-5 is set here rather than by .option, because
-* run.sp carries the configuration's reltol=1e-4 on an earlier .option line,
-* which is the one that $reltol reads.
+* The dip is about 0.6 mV and its settling band 60 uV, half of reltol=1e-4 at
+* 1.2 V. reltol=1e-5 is set here rather than by .option, because run.sp
+* carries the configuration's reltol=1e-4 on an earlier .option line, which is
+* the one that $reltol reads.
 option reltol=1e-5
 echo "small_step: reltol $reltol"
 
-* Steps up to 500 ns: at slow_cold the figures came within 0.1 us and 0.1 uV
+* Steps up to 500 ns: at slow_cold the figures came within 0.01 us and 0.1 uV
 * of those with 100 ns steps, in half the time.
 tran 100n $&stop_at 0 500n
 wrdata small_step.dat v(vout)
