@@ -57,8 +57,8 @@ crossings: build
 # ---- every row on the schematic, beside the last whole sign-off -----------------
 # Run after `make signoff`, whose build/signoff/lirreg/spec/table.md is the
 # extracted side.
-BENCHES   := regulate loop headroom trim trim_steps step psrr iq powerdown wakeup \
-             bias shifter sequencer short
+BENCHES   := regulate loop headroom trim trim_steps step small_step psrr iq powerdown \
+             wakeup bias shifter sequencer short
 SCHEMATIC := build/schematic
 STARTED   := $(shell date -u '+%Y-%m-%d %H:%M')
 COMMIT    := $(shell git rev-parse --short HEAD 2>/dev/null)

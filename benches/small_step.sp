@@ -23,7 +23,7 @@ Bload    vout   0      I = v(iset) * min(1, max(v(vout), 0) / 0.6)
 * The run starts from the operating point at 1 mA, where the output moved
 * less than 1 nV over 600 us at slow_cold, so 100 us before the rise covers the
 * post script's two 20 us windows. The tail after each edge falls with the
-* 35 us of the amplifier's share filter at slow_cold and needs the 300 us to
+* 37 us of the amplifier's share filter at slow_cold and needs the 300 us to
 * reach a level that drifts less than 0.2 % of the dip.
 .control
 set wr_singlescale

@@ -4,7 +4,7 @@ lirreg design review
 1 Scope
 -------
 
-The plan of the regulator was reviewed before any design work by hand calculation against the requirement, and a second set of cases was raised later from the plan alone. No case in either set was simulated when it was raised. Each case that held for the plan is kept here with its severity, the fix in the circuit or the logic, and the run or row that now covers it. Every figure below comes from the schematic, in the sign-off run the sign-off run inside .ci/run on a fresh clone of commit 04b8a8d, started at 15:02 on 2026-12-24, unless the row says otherwise.
+The plan of the regulator was reviewed before any design work by hand calculation against the requirement, and a second set of cases was raised later from the plan alone. No case in either set was simulated when it was raised. Each case that held for the plan is kept here with its severity, the fix in the circuit or the logic, and the run or row that now covers it. Every figure below comes from the schematic, in the sign-off run inside .ci/run on a fresh clone of commit 04b8a8d, started at 15:02 on 2026-12-24, unless the row says otherwise.
 
 2 Findings on the plan
 ----------------------
