@@ -1,6 +1,6 @@
 * lirreg wake-up with the sequencer acting
 * ------------------------------------------------------------------------------
-* wakeup.sp  --  enable to output settled, inrush and gate stress
+* wakeup.sp  --  enable to output settled, inrush and device stress
 * ------------------------------------------------------------------------------
 
 .param vdd=3.3 vddd=1.2 iload=10m vin_at=0 en_at=20u
@@ -17,18 +17,13 @@ Bload    vout   0      I = {iload} * min(1, max(v(vout), 0) / 0.6)
 * VIN arriving late turns the HV switches on within a few ns; steps under
 * 100 ns carry the solver through it (at 250 ns it stops near 235 us)
 .csparam vin_late={vin_at}
-.save v(vout) v(vin) v(ready) v(xdut.gate) i(vsupply)
-.save v(xdut.xcore.xsw.clamp_off) v(xdut.xcore.xsw.release_n) v(xdut.xcore.bgood)
-.save v(xdut.xcore.xsw.bias_x) v(xdut.xcore.xsw.bias_y) v(xdut.xcore.xsw.gate_x) v(xdut.xcore.xsw.gate_y)
-.save v(xdut.xcore.bon) v(xdut.xcore.boff) v(xdut.xcore.aon) v(xdut.xcore.aoff)
-.save v(xdut.xcore.xbias.bgn) v(xdut.xcore.xbias.su)
+.save v(vout) v(vin) v(ready) i(vsupply)
 
 * Ready comes from the sequencer's count near 302 us, and the run ends 58 us
 * later with the final-value window after ready. With VIN late the output only
 * starts near 240 us, so that run is 440 us long.
 .control
-set wr_singlescale
-set wr_vecnames
+.include stress_record.inc
 if vin_late > 0
   tran 100n 440u
   let tend = 440e-6
@@ -38,11 +33,11 @@ else
 end
 let tfinal = tend - 10e-6
 wrdata wake.dat v(vout)
+wrdata stress.dat $stress_nodes
 
-* inrush and gate stress, en rises at 20 us
+* inrush, en rises at 20 us
 let iin = -i(vsupply) * 1e3
 meas tran inrush_ma max iin from=20u to=$&tend
-.include gate_stress.inc
 meas tran ready_at when v(ready)=0.6 rise=1
 let ready_us = (ready_at - 20e-6) * 1e6
 print ready_us
