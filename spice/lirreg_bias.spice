@@ -20,9 +20,12 @@ XMNA   NA    NA    VSS   VSS   sg13_hv_nmos w=2u  l=4u  ng=1
 XMNB   G1    NA    VSS   VSS   sg13_hv_nmos w=2u  l=4u  ng=1
 XCC    G1    VSS   cap_cmim    w=20u l=20u                    $ 0.6 pF dominant pole
 
-* start-up, off once the core sinks its own current
-XMSW   SUP   BOFF  VIN   VIN   sg13_hv_pmos w=1u  l=0.5u ng=1
-XMSP   SU    VSS   SUP   VIN   sg13_hv_pmos w=0.5u l=40u ng=1   $ weak pull-up, about 0.1 uA
+* Start-up, off once the core sinks its own current. The switch sits on the SU
+* side of the pull-up, so the pull-up's 20 um2 channel stays charged from VIN.
+* With the switch at VIN, that channel formed when BOFF fell and drew its
+* charge out of SU, 0.7 V below VSS at fast_hot.
+XMSP   SUP   VSS   VIN   VIN   sg13_hv_pmos w=0.5u l=40u ng=1   $ weak pull-up, about 0.1 uA
+XMSW   SU    BOFF  SUP   VIN   sg13_hv_pmos w=1u  l=0.5u ng=1
 XMSN   SU    ND    VSS   VSS   sg13_hv_nmos w=4u  l=1u  ng=1    $ about 8 uA once running, so SU sits near 0 V and XMSU is off
 XMSU   X     SU    VSS   VSS   sg13_hv_nmos w=0.5u l=4u ng=1    $ kicks the core diode
 

@@ -26,6 +26,12 @@ XBMP2   bias_y    bias_x     VIN        VIN  sg13_hv_pmos w=0.3u  l=4u    ng=1
 * holds the output low with VDDD absent, only against leakage
 XBMK    bias_y    bias_x     VSS        VSS  sg13_hv_nmos w=0.3u  l=4u    ng=1
 
+* Kick capacitor, about 0.1 pF. Once XBMN2 is off, bias_x falls within a
+* nanosecond and pulls bias_y below VSS through the latch's long devices
+* (0.5 V at fast_hot). Several times the node's own capacitance holds that
+* under 0.2 V, and it only slows the rising edge to tens of ns.
+XBCY    bias_y    VSS        cap_cmim   w=8u  l=8u
+
 * Start-up capacitor: the output side couples to VIN through two PMOS gates, and
 * won the race on a VIN ramp with VDDD absent. About 35 fF pulls this side up first.
 XBCX    VIN       bias_x     VIN        VIN  sg13_hv_pmos w=4u    l=2u    ng=1
@@ -76,6 +82,9 @@ XAMP2   amp_y     amp_x      VIN        VIN  sg13_hv_pmos w=0.3u  l=4u    ng=1
 * holds the output low with VDDD absent, only against leakage
 XAMK    amp_y     amp_x      VSS        VSS  sg13_hv_nmos w=0.3u  l=4u    ng=1
 
+* kick capacitor, as XBCY
+XACY    amp_y     VSS        cap_cmim   w=8u  l=8u
+
 * start-up capacitor, this side rises first on a VIN ramp
 XACX    VIN       amp_x      VIN        VIN  sg13_hv_pmos w=4u    l=2u    ng=1
 
@@ -124,6 +133,9 @@ XGMP2   gate_y    gate_x     VIN        VIN  sg13_hv_pmos w=0.3u  l=4u    ng=1
 
 * holds the output low with VDDD absent, only against leakage
 XGMK    gate_y    gate_x     VSS        VSS  sg13_hv_nmos w=0.3u  l=4u    ng=1
+
+* kick capacitor, as XBCY
+XGCY    gate_y    VSS        cap_cmim   w=8u  l=8u
 
 * start-up capacitor, this side rises first on a VIN ramp
 XGCX    VIN       gate_x     VIN        VIN  sg13_hv_pmos w=4u    l=2u    ng=1
