@@ -70,7 +70,7 @@ set devices {
     enables        xbias.XMDG     bias.g1        boff           0
     enables        xbias.XMDN     bias.nd        boff           0
     enables        xbias.XMDS     bias.su        boff           0
-    enables        xbias.XMSW     bias.sup       boff           vin
+    enables        xbias.XMSW     bias.su        boff           bias.sup
     enables        xbias.XMGH     bias.bgn       bon            vin
     enables        xbias.XMGE     bias.ngf       bon            0
     enables        xamp.XMDT      itail          aon            vin
@@ -92,8 +92,8 @@ set devices {
     bias_good      xbias.XMGF     bias.bgn       bgood          bias.ngf
     bias_good      xbias.XMGE     bias.ngf       bon            0
 
-    startup        xbias.XMSW     bias.sup       boff           vin
-    startup        xbias.XMSP     bias.su        0              bias.sup
+    startup        xbias.XMSP     bias.sup       0              vin
+    startup        xbias.XMSW     bias.su        boff           bias.sup
     startup        xbias.XMSN     bias.su        bias.nd        0
     startup        xbias.XMSU     bias.x         bias.su        0
     startup        xbias.XMDS     bias.su        boff           0
@@ -187,6 +187,11 @@ proc main {arguments} {
         report stress_${group}_beyond_v [dict get $figures beyond value]
         report stress_${group}_beyond_ns [expr {1e9 * [dict get $figures beyond duration]}]
     }
+}
+
+# the tests source this file for its table
+if {[file normalize [info script]] ne [file normalize $::argv0]} {
+    return
 }
 
 if {[catch {main $argv} message]} {

@@ -237,6 +237,71 @@ test record-1.2 {a record over frequency fails} -body {
 } -returnCodes error -match glob -result {*not time*}
 
 # ------------------------------------------------------------------------------
+# Device table against the schematics
+# ------------------------------------------------------------------------------
+
+namespace eval post {
+    source [file join $::scripts stress_post.tcl]
+}
+
+# Terminals of each sg13_hv device of a subcircuit, as table node names: a
+# port by its own name (VSS as 0), an inner net under the block's scope.
+proc schematic_devices {cell scope} {
+    set channel [open [file join $::root spice $cell.spice] r]
+    set text [string map {"\n+" " "} [read $channel]]
+    close $channel
+    set devices [dict create]
+    set inside 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} [lindex [split $line \$] 0]]
+        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cell} {
+            set ports [lmap port [lrange $words 2 end] {string tolower $port}]
+            set inside 1
+        } elseif {$inside && [string tolower [lindex $words 0]] eq ".ends"} {
+            break
+        } elseif {$inside && [string match sg13_hv_* [lindex $words 5]]} {
+            set nets [lmap net [lrange $words 1 3] {
+                set net [string tolower $net]
+                expr {$net eq "vss" ? "0" : ($net in $ports ? $net : "$scope.$net")}
+            }]
+            dict set devices [lindex $words 0] $nets
+        }
+    }
+    return $devices
+}
+
+# Rows of a device table that differ from the schematics
+proc table_problems {text} {
+    set blocks {
+        xsw   {lirreg_switches sw}   xbias {lirreg_bias bias}
+        xpass {lirreg_pass pass}     xamp  {lirreg_erroramp amp}
+        xbuf  {lirreg_buffer buf}    xadp  {lirreg_adaptive adp}
+    }
+    set problems {}
+    dict for {group rows} [stress::devices $text] {
+        foreach row $rows {
+            lassign [split [lindex $row 0] .] block device
+            set schematic [schematic_devices {*}[dict get $blocks $block]]
+            if {![dict exists $schematic $device]} {
+                lappend problems "$group [lindex $row 0]: not in the schematic"
+            } elseif {[dict get $schematic $device] ne [lrange $row 1 3]} {
+                lappend problems "$group [lindex $row 0]: [lrange $row 1 3], schematic [dict get $schematic $device]"
+            }
+        }
+    }
+    return $problems
+}
+
+test table-1.1 {every row of the table is its schematic's device} -body {
+    list [llength [regexp -all -line -inline {^\s*[a-z_]+\s+x[a-z]+\.X} $post::devices]] \
+        [table_problems $post::devices]
+} -result {73 {}}
+
+test table-1.2 {a row with its source and drain swapped is caught} -body {
+    table_problems "startup xbias.XMSW bias.sup boff bias.su\nstartup xbias.XMGX 0 0 0"
+} -result {{startup xbias.XMSW: bias.sup boff bias.su, schematic bias.su boff bias.sup} {startup xbias.XMGX: not in the schematic}}
+
+# ------------------------------------------------------------------------------
 # Post script on a bench's node list
 # ------------------------------------------------------------------------------
 
