@@ -94,6 +94,7 @@ set devices {
 
     startup        xbias.XMSP     bias.sup       0              vin
     startup        xbias.XMSW     bias.su        boff           bias.sup
+    startup        xbias.XMSC     vin            bias.sup       vin
     startup        xbias.XMSN     bias.su        bias.nd        0
     startup        xbias.XMSU     bias.x         bias.su        0
     startup        xbias.XMDS     bias.su        boff           0

@@ -26,6 +26,7 @@ XCC    G1    VSS   cap_cmim    w=20u l=20u                    $ 0.6 pF dominant 
 * charge out of SU, 0.7 V below VSS at fast_hot.
 XMSP   SUP   VSS   VIN   VIN   sg13_hv_pmos w=0.5u l=40u ng=1   $ weak pull-up, about 0.1 uA
 XMSW   SU    BOFF  SUP   VIN   sg13_hv_pmos w=1u  l=0.5u ng=1
+XMSC   VIN   SUP   VIN   VIN   sg13_hv_pmos w=1u  l=1u  ng=1    $ holds SUP to VIN on a VIN ramp, when the forming channel would pull it 0.34 V below VSS
 XMSN   SU    ND    VSS   VSS   sg13_hv_nmos w=4u  l=1u  ng=1    $ about 8 uA once running, so SU sits near 0 V and XMSU is off
 XMSU   X     SU    VSS   VSS   sg13_hv_nmos w=0.5u l=4u ng=1    $ kicks the core diode
 
