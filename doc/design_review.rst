@@ -64,7 +64,7 @@ The following table lists the findings of the first review.
      - Gates see 3.6 V at the top of the VIN range, above the 3.3 V rating.
      - reliability
      - Output discharge driven from VDDD. The condition is stated in the datasheet.
-     - largest gate stress in wakeup and powerdown, at most 3.622 V
+     - corrected in section 6 (D8): run K, full-swing gates at VIN, 3.60 V at fast_hot, and every group within 0.181 V beyond its rails waking (wakeup_stress and powerdown_stress rows)
    * - R10
      - Level-shifter pull-downs with 0.2 V of overdrive at slow_cold.
      - eats margin
@@ -158,7 +158,7 @@ A circuit fault is planted with the adaptive shares left out of the amplifier (t
      - Many sg13_hv gates hold the full VIN, and more, while on or off.
      - reliability, no row
      - The wakeup and powerdown benches print the largest gate voltage of each group; none could be cascoded in this release, and the datasheet lists them by group (section 3). The start-up capacitors and the level-shifter latches are bootstrapped above VIN during the wake-up.
-     - run D (fast_hot, 3.6 V): largest gate voltage 3.62 V (pass), 4.13 V (level-shifter latches), 4.30 V (start-up node); all groups in datasheet section 3
+     - run D (fast_hot, 3.6 V): largest gate voltage 3.62 V (pass), 4.13 V (level-shifter latches), 4.30 V (start-up node). The two kicks behind the last two figures were removed later (section 6, D8 and D12)
    * - C6
      - Short row holds the output near 0 V only; 15 Ohm at fast_hot 1.7 mA under the limit; replica never run with mismatch.
      - eats margin
@@ -189,3 +189,61 @@ A circuit fault is planted with the adaptive shares left out of the amplifier (t
      - minor
      - Aims at 1.2 V now that the step is even.
      - run C: 1.1893 to 1.2064 V over 20 samples, three loads and three corners (1.185 to 1.215)
+
+6 Review of the drawn core
+--------------------------
+
+The drawn core was reviewed by reading its netlists, the loop bench and its post-processing, and a fresh-clone CI run, and by single-corner runs outside CI. Its findings D1 to D13 concern how stability is read, where the extraction's margin went, what ready promises, and the gate-stress record. D1 to D3, D8, D11 and D12 are closed in this release and are given in the following table. D4 to D7, D9, D10 and D13 are open and are listed after it.
+
+The runs named here are:
+
+- run L: `signoff sim signoff/lirreg.toml loop --corner slow_cold --at iload=1m --samples 5` and the same at 3 and 5 mA, on commit eb728f6 with the new loop_post.tcl, started at 14:00 and 14:10 UTC on 2026-12-25.
+- run S: `signoff sim signoff/lirreg.toml wakeup --corner C --at iload=10m` at each corner, on commit 8f19736 (before the kick fixes) and ac01b3a (after), with the switches and bias from their schematics.
+- run K: the sign-off run inside .ci/run on a fresh clone of commit d4cb31e, started at 16:14 UTC on 2026-12-25 with an empty HOME. It ended SIGNOFF OPEN, every failing row in signoff/pending. The start-up capacitor added to the bias (D12) changed the mismatch draws, so its samples are not run L's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 12 33 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Row or run, figure
+   * - D1
+     - At slow_cold, 1 mA, mismatch sample 5 the loop read -36.3 deg (run J). The inner loop through the sense device and the filtered shares has a DC gain of 1.17 there, so T seen from the divider has one open-loop right-half-plane pole and starts near +177 deg with 81 dB, which measure::loop_margin took for a latch.
+     - blocked the release and misdirected the design
+     - The read counts the open-loop right-half-plane poles from the amplifier's own response (measure::open_loop_poles), requires as many counter-clockwise turns of 1 + T around the origin, and reads the margin at the last crossing with the phase tracked from the first point's branch. A count that leaves a closed-loop right-half-plane pole, or a start that the count does not explain, fails with its reason (design failure note Stable loop read as unstable at an open-loop pole).
+     - run L: 51.5 to 60.3 deg at 1 mA (sample 5 at 54.2 deg with one open-loop pole), 47.6 to 55.9 deg at 3 mA and 48.2 to 55.3 deg at 5 mA. Run K: phase_margin_mismatch 48.8 to 56.7 deg over 1, 3 and 5 mA and five samples, worst at 3 mA, sample 2 (at least 45).. Tests with toy loops of known margin, with and without an open-loop pole, stable and unstable, in both sweep orders (tests/measure.test)
+   * - D2
+     - adaptive_loop_bound measures the amplifier's own loop with the regulator's loop open. It was taken for a stability criterion of the regulator and led to a proposed new amplifier.
+     - misdirected the design
+     - The row keeps its limit of 0.8 and its description now says what it measures. It stays open at 1.17 after three recorded attempts (design failure note Slow adaptive loop latching under mismatch). The closed loop with that sample is stable and well damped: a 1 to 2 mA step at reltol 1e-5 settles along a monotonic tail with the share filter's time constant. The cases where the regulator's loop is open are run with the power-good work.
+     - small_step_settle: run K, 44.4 to 84.6 us over five samples at slow_cold (at most 86.7; design failure note Slow tail after a small load step, and a settling bound set too short). adaptive_loop_bound: run K, -0.38 to 1.10, four of fifteen samples above 0.8, in signoff/pending
+   * - D3
+     - The gate break reads 3 to 10 deg above the divider break at nominal, because it also opens the fast local loop through the buffer share, so it cannot replace the divider's margin.
+     - a gate would be eased if swapped
+     - The margin rows stay on the divider break. The gate break is a second figure, held by its own row at the mismatch loads.
+     - phase_margin_gate: run K, 56.7 to 64.3 deg over 1, 3 and 5 mA and five samples at slow_cold (at least 45). Run L at nominal, slow_cold: 62.3 against 55.5 deg at 1 mA, 60.2 against 51.9 deg at 3 mA, 59.8 against 52.0 deg at 5 mA
+   * - D8
+     - The stress record gave 3.622 V as the largest gate voltage, while the wake-up bench printed 4.13 V on the level shifters and 4.30 V on the bias start-up at fast_hot.
+     - reliability, false record
+     - The record names each sg13_hv device group and terminal pair with the largest voltage and how long any node of the group stays beyond its rails (scripts/stress.tcl), printed by the wake-up and power-down benches at every corner. Rows hold every group within 0.3 V beyond its rails. Full-swing gates see VIN, up to 3.6 V, against the 3.3 V rating, which the datasheet states.
+     - run K, every corner: waking, no group beyond its rails by more than 0.181 V (the shifter outputs at fast_hot, 2.9 ns), and the largest gate voltage 3.78 V on the shifter latches at fast_hot; powered down, no node beyond its rails. Each group's figures are in the datasheet, section 3
+   * - D11
+     - Near L0 = 1 the first point of T falls on either side of 180 deg, so tracking from the raw first point reads one stable sample 360 deg away from the other.
+     - misreads a mismatch row either way
+     - The first point is placed on the branch nearest -180·P deg. The sweep starts at 0.1 Hz, and the amplifier's response must be within 5 deg of an axis at its first point.
+     - toy loops at L0 of 1.01 and 1.03, which start on either side of 180 deg and read the same margin, in both sweep orders (tests/measure.test)
+   * - D12
+     - The kicks behind D8. The shifter outputs bias_y, amp_y and gate_y fell to -0.50 to -0.54 V for about 1.5 ns, and the start-up node SU to -0.70 to -0.77 V for about 5 ns. Probing the currents found other causes than the review's estimate: the shifter's x node falling in 0.5 ns couples into y through the latch's long devices, and the start-up pull-up's channel, formed as its source switched to VIN, drew its charge out of SU.
+     - reliability
+     - A 0.1 pF cap_cmim from each shifter output to VSS, and the start-up switch moved to the SU side of its pull-up, with a 1 um PMOS capacitor holding the node between them to VIN on a VIN ramp (design failure note Nodes kicked below VSS at wake-up). No clamp and no capacitance to VIN.
+     - run S: shifter outputs at -0.50 to -0.54 V before and within 0.18 V of the rails after; SU at -0.70 to -0.77 V before and within 1.1 mV after. Run K: wakeup_stress rows worst 0.181 V (BIAS_EN and AMP_EN shifters, fast_hot).
+
+The following findings of that review are open. Each is given with its failing case.
+
+- D4: drawing the core cost the loop 13.6 deg at slow_cold, 1 mA (69.0 to 55.5 deg) and 14.3 deg at 3 mA (66.2 to 51.9 deg). Single-corner runs at 3 mA with one block extracted at a time gave 1.3 deg for the buffer and 9.0 deg for the adaptive mirror, and the loop bench lost its operating point with the amplifier alone extracted. No record yet says which nodes cost the margin.
+- D5: the merged netlists of the buffer and the adaptive mirror, and their schematics, write each ratio device as one instance, so the length part of every adaptive ratio's mismatch is overstated by up to the square root of its finger count. The mismatch rows' figures are pessimistic by that much.
+- D6: on an older commit, the loop bench's operating point failed at ss, -40 C, 3.6 V and 20 mA, and the folding cascode's Vds was 0.199 V against 0.2 V at ss, -40 C, 2.7 V with bcs passives (both in signoff/pending). Outside CI the loop bench with the amplifier alone extracted (slow_cold, 3 mA) and the wake-up at slow_cold, 10 mA, mismatch sample 1 lost their operating points.
+- D7, D9, D10 and D13: ready follows a clock count and cannot see the output, and bias good is true before the core runs when VIN arrives late. The fix is a power-good comparator on the output that ready follows, and a bias good that a discharged node holds false.

@@ -2,7 +2,7 @@
 
 ## 1 Description
 
-lirreg is a linear regulator macro on IHP SG13G2 for a switchable 1.2 V microcontroller core domain. It runs from 2.7 to 3.6 V on VIN and delivers 1.2 V at 0.1 to 20 mA into an off-chip 1 uF capacitor with 20 mOhm ESR, from -40 to 105 C. The output pole is dominant. A 1:1000 sense device beside the 5 mm sg13_hv PMOS pass device feeds load-tracking bias to the folded-cascode error amplifier and to the PMOS source follower that drives the pass gate, so the amplifier and gate poles rise with the crossover as the load grows. The output is trimmed by a 4-bit code, in steps of 3.2 to 3.9 mV over the three corners (run J, section 4). A sequencer on the always-on VDDD supply wakes the bias, the amplifier and the pass gate in order and then asserts ready.
+lirreg is a linear regulator macro on IHP SG13G2 for a switchable 1.2 V microcontroller core domain. It runs from 2.7 to 3.6 V on VIN and delivers 1.2 V at 0.1 to 20 mA into an off-chip 1 uF capacitor with 20 mOhm ESR, from -40 to 105 C. The output pole is dominant. A 1:1000 sense device beside the 5 mm sg13_hv PMOS pass device feeds load-tracking bias to the folded-cascode error amplifier and to the PMOS source follower that drives the pass gate, so the amplifier and gate poles rise with the crossover as the load grows. The output is trimmed by a 4-bit code, in steps of 3.2 to 3.9 mV over the three corners (run K, section 4). A sequencer on the always-on VDDD supply wakes the bias, the amplifier and the pass gate in order and then asserts ready.
 
 The error amplifier, the gate buffer and the adaptive mirror are drawn in Magic from the kit's PCells (layout/), and every figure in this datasheet comes from a simulation in which those three blocks are their extracted layouts and every other block is its schematic (transistors, kit models, estimated wire loads between blocks), in the sign-off run named with each table. No figure here comes from the model, which is not built yet.
 
@@ -47,67 +47,91 @@ The conditions under which the figures of section 4 hold are given in the follow
 
 VIN must be present before en is asserted. Ready follows a fixed count and cannot see VIN, so a late VIN would give a ready with the output still low. The output stays bounded in that case (section 5.3), but the core must not be released on ready alone.
 
-Many sg13_hv gates hold the full VIN across their oxide, above the devices' 3.3 V rating at the top of the VIN range, and two groups are lifted above VIN during the wake-up. The wake-up and power-down benches print the largest gate voltage of each group against either rail over the run. The following table gives them from the sign-off run started at 20:43 UTC on 2026-12-24 on the work tree committed as 7c8409e, stopped by hand before its end once its wake-up and power-down runs had finished (wake-up at 10 mA; the error amplifier, buffer and adaptive mirror extracted, the other blocks schematic); power-down is run at fast_hot only. None of these groups is cascoded or re-referenced in this release, so the lifetime at the top of the VIN range must be taken from the kit's reliability rules.
+Many sg13_hv gates hold the full VIN across their oxide. These devices are rated for a gate-source voltage of 3.3 V at a length of 0.5 um or more (IHP SG13G2 process specification, section 2.5), so at the top of the VIN range they see 0.3 V above their rating while the regulator is on or off, and their lifetime there must be taken from the kit's reliability rules. No node may go further than that: every group is held within 0.3 V beyond the rails it switches between (VIN or VDDD above, VSS below), below a junction's turn-on, so that no transient forward-biases a drain or adds more than 0.3 V to an oxide.
 
-| Group | Devices | slow_cold, 2.7 V | tt, 3.3 V | fast_hot, 3.6 V | Power-down, fast_hot |
+The wake-up and power-down benches record the largest voltage across each pair of terminals of every sg13_hv device, by group, and how far and for how long any node of the group goes beyond its rails. The following table gives the figures of run K (section 4), read from its wake-up runs at 10 mA with the sequencer acting, as gate-source / gate-drain / drain-source in volts.
+
+| Group | Devices | slow_cold, 2.7 V | tt, 3.3 V | fast_hot, 3.6 V | Largest excursion beyond the rails |
 |---|---|---|---|---|---|
-| pass | pass device and sense device, gate to VIN or to VOUT | 2.72 V | 3.32 V | 3.62 V | 3.60 V |
-| clamp | pass-gate and amplifier-output clamps and their driver | 2.70 V | 3.30 V | 3.60 V | 3.60 V |
-| release | release nand, bias-good inverter output | 2.71 V | 3.30 V | 3.60 V | 3.60 V |
-| shifter | level-shifter latches and their pull-downs | 3.20 V | 3.84 V | 4.13 V | 3.60 V |
-| enables | enable inverters in the VIN domain (BON, BOFF, AON, AOFF) | 2.73 V | 3.33 V | 3.62 V | 3.60 V |
-| bias good | bias-good sense node and inverter input | 2.70 V | 3.30 V | 3.60 V | 3.60 V |
-| start-up | bias start-up kick node and its pull-up | 3.47 V | 4.06 V | 4.30 V | 3.60 V |
+| pass | pass device, sense device, limit replica | 1.33 / 2.75 / 2.75 | 1.35 / 3.35 / 3.35 | 1.27 / 3.64 / 3.64 | 0.050 V below VSS on SENSE for 0.68 us (slow_cold) |
+| clamps | pass-gate and amplifier-output clamps, their driver, output discharge | 2.70 / 2.70 / 2.70 | 3.30 / 3.30 / 3.30 | 3.60 / 3.60 / 3.60 | 0.032 V above VDDD for 0.04 ns (slow_cold) |
+| release | clamp-release nand | 2.79 / 2.79 / 2.70 | 3.43 / 3.43 / 3.30 | 3.78 / 3.78 / 3.60 | 0.179 V below VSS on gate_y for 2.9 ns (fast_hot) |
+| BIAS_EN shifter | latch, keeper ends, start-up capacitor, output inverters | 2.79 / 2.79 / 2.79 | 3.43 / 3.43 / 3.43 | 3.78 / 3.78 / 3.78 | 0.181 V below VSS on bias_y for 2.9 ns (fast_hot) |
+| AMP_EN shifter | the same | 2.79 / 2.79 / 2.79 | 3.43 / 3.43 / 3.43 | 3.78 / 3.78 / 3.78 | 0.181 V below VSS on amp_y for 2.9 ns (fast_hot) |
+| GATE_EN shifter | latch, keeper ends, start-up capacitor | 2.79 / 2.74 / 2.79 | 3.43 / 3.35 / 3.43 | 3.78 / 3.65 / 3.78 | 0.179 V below VSS on gate_y for 2.9 ns (fast_hot) |
+| enables | BON, BOFF, AON, AOFF and the disables they drive | 2.71 / 2.71 / 2.70 | 3.30 / 3.31 / 3.30 | 3.60 / 3.61 / 3.60 | 0.084 V below VSS on the amplifier's cascode bias for 85 ns (slow_cold) |
+| bias good | bias-good sense, hysteresis and inverter | 2.70 / 2.72 / 2.71 | 3.30 / 3.33 / 3.31 | 3.60 / 3.63 / 3.61 | 0.029 V above VIN on the core diode for 1.7 ns (fast_hot) |
+| start-up | bias start-up switch, pull-up and kick device | 2.70 / 2.70 / 2.72 | 3.30 / 3.30 / 3.33 | 3.60 / 3.60 / 3.63 | 0.029 V above VIN on the core diode for 1.7 ns (fast_hot) |
 
-The shifter and start-up groups exceed VIN during the wake-up. Both hold capacitors to VIN (the latches' start-up capacitors, the start-up kick's); which coupling lifts them, and for how long, was not analysed in this release.
+The largest excursions are the level-shifter outputs, pulled below VSS for about 3 ns as the latch's other side falls. A 0.1 pF capacitor to VSS on each output holds them to 0.18 V (0.5 V before it was added). Powered down, at every corner of run K, no node of any group goes beyond its rails, and the full-swing devices hold VIN across their terminals.
 
 ## 4 Electrical characteristics
 
-The following table is signoff's spec/table.md from the whole sign-off run `signoff run signoff/lirreg.toml` on commit 90db252, started at 08:46 UTC on 2026-12-25 (run J), copied without change. Its one failure outside signoff/pending was the pending row of the short-circuit mismatch, which that run met and which has since been removed, so it stands for SIGNOFF OPEN. Each row gives its limit, the worst value over the corners it runs at and where that value was found. The error amplifier, buffer and adaptive mirror are simulated from their extracted layouts and every other block from its schematic, which the command's status column calls "on the schematic". doc/extracted.md sets each row beside the same row with every block as its schematic.
+The following table is signoff's spec/table.md from the sign-off run inside .ci/run on a fresh clone of commit d4cb31e, started at 16:14 UTC on 2026-12-25 (run K), copied without change. That run ended SIGNOFF OPEN, with every failing row in signoff/pending. Each row gives its limit, the worst value over the corners it runs at and where that value was found. The error amplifier, buffer and adaptive mirror are simulated from their extracted layouts and every other block from its schematic, which the command's status column calls "on the schematic". doc/extracted.md sets each row beside the same row with every block as its schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Output at 0.1, 10 and 20 mA, mid trim code, typical | at least 1.185, at most 1.215 | 1.1967 | V | tt | 1.1967 | 1.2011 | met on the schematic |
 | Output at 0.1, 10 and 20 mA, mid trim code | at least 1.164, at most 1.236 | 1.1959 | V | fast_hot | 1.1959 | 1.2012 | met on the schematic |
-| Loop phase margin, Middlebrook break | at least 45 | 55.459 | deg | slow_cold iload=1m | 55.459 | 90.315 | met on the schematic |
-| Output after trim over load, code chosen at 27 C, 3.3 V, 10 mA | at least 1.185, at most 1.215 | 1.1884 | V | slow_cold sample 18 | 1.1884 | 1.2062 | met on the schematic |
-| Output before trim at 27 C, 3.3 V, 10 mA (spread, no limit) | no limit | 1.1994 | V | tt sample 1 | 1.1851 | 1.2076 | measured on the schematic (stretch) |
-| Undershoot, load step 0.2 to 20 mA in 1 us | at most 100 | 13.256 | mV | fast_hot | 11.339 | 13.256 | met on the schematic |
+| Loop phase margin, Middlebrook break | at least 45 | 55.474 | deg | slow_cold iload=1m | 55.474 | 90.315 | met on the schematic |
+| Output after trim over load, code chosen at 27 C, 3.3 V, 10 mA | at least 1.185, at most 1.215 | 1.189 | V | slow_cold sample 20 | 1.189 | 1.2049 | met on the schematic |
+| Output before trim at 27 C, 3.3 V, 10 mA (spread, no limit) | no limit | 1.1948 | V | tt sample 1 | 1.1869 | 1.2061 | measured on the schematic (stretch) |
+| Undershoot, load step 0.2 to 20 mA in 1 us | at most 100 | 13.256 | mV | fast_hot | 11.34 | 13.256 | met on the schematic |
 | Overshoot, load step 20 to 0.2 mA in 1 us | at most 60 | 8.196 | mV | fast_hot | 7.032 | 8.196 | met on the schematic |
-| Supply rejection at 10 kHz, 20 mA | at least 40 | 48.651 | dB | slow_cold | 48.651 | 60.495 | met on the schematic |
-| Quiescent current from VIN, no load | at most 60 | 47.034 | uA | tt | 47.034 | 47.034 | met on the schematic |
-| Power-down current from VIN | at most 5 | 0.21475 | uA | fast_hot | 0.21475 | 0.21475 | met on the schematic |
-| Enable to output within 2% of final, 10 mA, sequencer acting | at most 200 | 119.48 | us | slow_cold | 72.662 | 119.48 | met on the schematic |
-| Bias generator, enable to current within 5% of final | at most 10 | 3.0276 | us | slow_cold | 1.4869 | 3.0276 | met on the schematic |
+| Supply rejection at 10 kHz, 20 mA | at least 40 | 48.652 | dB | slow_cold | 48.652 | 60.495 | met on the schematic |
+| Quiescent current from VIN, no load | at most 60 | 47.037 | uA | tt | 47.037 | 47.037 | met on the schematic |
+| Power-down current from VIN | at most 5 | 0.21477 | uA | fast_hot | 0.21477 | 0.21477 | met on the schematic |
+| Enable to output within 2% of final, 10 mA, sequencer acting | at most 200 | 119.5 | us | slow_cold | 72.681 | 119.5 | met on the schematic |
+| Bias generator, enable to current within 5% of final | at most 10 | 2.9743 | us | slow_cold | 1.4543 | 2.9743 | met on the schematic |
 | Model undershoot against transistors, same corner | at most 15 |  | % |  |  |  | not measured |
 | Sequencer self-checking bench failures | at most 0 |  |  |  |  |  | not measured |
-| Sequencer outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Sequencer setup slack, slow and fast | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer hold slack, slow and fast | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer routing violations | at most 0 |  |  |  |  |  | not measured |
+| Sequencer outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Sequencer setup slack, slow and fast | at least 0 | 798.74 | ns | tt | 798.74 | 798.74 | met |
+| Sequencer hold slack, slow and fast | at least 0 | 0.147 | ns | tt | 0.147 | 0.147 | met |
+| Sequencer routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Peak current from VIN during wake-up | at most 40 | 44.214 | mA | fast_hot | 30.942 | 44.214 | missed on the schematic (stretch) |
 | Supply rejection at 100 kHz, 20 mA | at least 35 | 36.154 | dB | slow_cold | 36.154 | 41.691 | met on the schematic (stretch) |
 | Peak output waking into 0.1 mA | at most 1.26 | 1.2048 | V | fast_hot iload=100u | 1.2029 | 1.2048 | met on the schematic |
 | Ready after the output settles, waking into 20 mA | at least 0 | 94.683 | us | slow_cold iload=20m | 94.683 | 195.21 | met on the schematic |
 | Peak output with VIN arriving 200 us after enable | at most 1.26 | 1.1995 | V | slow_cold vin_at=220u | 1.199 | 1.1995 | met on the schematic |
 | VIN current into a short, 15 and 25 Ohm | at most 50 | 41.482 | mA | fast_hot rshort=25 | 26.918 | 41.482 | met on the schematic |
-| VIN current into 15 and 25 Ohm, mismatch | at most 50 | 42.597 | mA | fast_hot rshort=25 sample 6 | 35.92 | 42.597 | met on the schematic |
-| Current-limit ripple, output near 0 V, 0.5 V and 1 V | at most 2 | 0.08779 | mA | slow_cold rshort=25 | 0 | 0.08779 | met on the schematic |
-| Level-shifter flip time, VDDD 1.08 V, VIN 2.7 and 3.6 V | at most 1 | 0.0078326 | us | slow_cold vdd=2.7 | 0.0015467 | 0.0078326 | met on the schematic |
+| VIN current into 15 and 25 Ohm, mismatch | at most 50 | 44.116 | mA | fast_hot rshort=15 sample 3 | 36.039 | 44.116 | met on the schematic |
+| Current-limit ripple, output near 0 V, 0.5 V and 1 V | at most 2 | 0.0878 | mA | slow_cold rshort=25 | 0 | 0.0878 | met on the schematic |
+| Level-shifter flip time, VDDD 1.08 V, VIN 2.7 and 3.6 V | at most 1 | 0.034087 | us | slow_cold vdd=2.7 | 0.0029721 | 0.034087 | met on the schematic |
 | Shutdown order through d_cosim: gate, then amplifier, then bias | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Pass device Vsg at 20 mA | at most 1.15 | 1.0584 | V | slow_cold | 1.0584 | 1.0584 | met on the schematic |
 | Buffer follower Vsg at 20 mA | at most 0.9 | 0.87646 | V | slow_cold | 0.87646 | 0.87646 | met on the schematic |
 | Amplifier output level at 20 mA | at least 0.4 | 0.76415 | V | slow_cold | 0.76415 | 0.76415 | met on the schematic |
-| Folding cascode Vds at 20 mA, smaller of the two | at least 0.2 | 0.23843 | V | slow_cold | 0.23843 | 0.23843 | met on the schematic |
-| Loop phase margin between 1 and 20 mA | at least 45 | 51.896 | deg | slow_cold iload=3m | 51.896 | 59.224 | met on the schematic |
+| Folding cascode Vds at 20 mA, smaller of the two | at least 0.2 | 0.23845 | V | slow_cold | 0.23845 | 0.23845 | met on the schematic |
+| Loop phase margin between 1 and 20 mA | at least 45 | 51.905 | deg | slow_cold iload=3m | 51.905 | 59.224 | met on the schematic |
 | DC loop gain at 20 mA | at least 30 | 35.594 | dB | slow_cold iload=20m | 35.594 | 43.722 | met on the schematic |
-| Loop phase margin at 1 and 5 mA, mismatch | at least 45 | -36.264 | deg | slow_cold iload=1m sample 5 | -36.264 | 60.306 | missed on the schematic |
-| Gain of the slow loop through the filtered shares, 1 - plateau/DC gain | at most 0.8 | 1.1683 |  | slow_cold iload=1m sample 5 | -0.64745 | 1.1683 | missed on the schematic |
+| Loop phase margin at 1, 3 and 5 mA, mismatch | at least 45 | 48.781 | deg | slow_cold iload=3m sample 2 | 48.781 | 56.692 | met on the schematic |
+| Loop phase margin broken at the pass gate, 1, 3 and 5 mA, mismatch | at least 45 | 56.715 | deg | slow_cold iload=3m sample 2 | 56.715 | 64.281 | met on the schematic |
+| Gain of the amplifier's own loop through the filtered shares, 1 - plateau/DC gain | at most 0.8 | 1.0985 |  | slow_cold iload=1m sample 3 | -0.37948 | 1.0985 | missed on the schematic |
+| Settling within 10 % of the dip or peak, load step 1 to 2 mA and back in 1 us | at most 86.7 | 84.568 | us | slow_cold sample 3 | 44.392 | 84.568 | met on the schematic |
 | Undershoot, load step 0.2 to 5 mA in 1 us | at most 100 | 5.25 | mV | fast_hot ihigh=5m | 3.865 | 5.25 | met on the schematic |
 | Overshoot, load step 5 to 0.2 mA in 1 us | at most 60 | 3.135 | mV | fast_hot ihigh=5m | 2.152 | 3.135 | met on the schematic |
 | Output step of each trim code | at least 2, at most 6 | 3.1633 | mV | fast_hot | 3.1633 | 3.9404 | met on the schematic |
 | Output change from 0.1 to 20 mA, ramped | at most 8 | 5.165 | mV | slow_cold | 4.494 | 5.165 | met on the schematic |
-| Bias good after the tail floor is within 5 % | at least 0 | 5.2767 | us | slow_cold | 5.2767 | 9.0565 | met on the schematic |
+| Bias good after the tail floor is within 5 % | at least 0 | 5.2725 | us | slow_cold | 5.2725 | 9.0495 | met on the schematic |
+| Beyond the rails, pass device, waking | at most 0.3 | 0.050467 | V | slow_cold | 0.038728 | 0.050467 | met on the schematic |
+| Beyond the rails, clamps, their driver and the discharge, waking | at most 0.3 | 0.031578 | V | slow_cold | 0.025725 | 0.031578 | met on the schematic |
+| Beyond the rails, clamp release nand, waking | at most 0.3 | 0.17949 | V | fast_hot | 0.085961 | 0.17949 | met on the schematic |
+| Beyond the rails, BIAS_EN level shifter, waking | at most 0.3 | 0.181 | V | fast_hot | 0.086497 | 0.181 | met on the schematic |
+| Beyond the rails, AMP_EN level shifter, waking | at most 0.3 | 0.18101 | V | fast_hot | 0.086501 | 0.18101 | met on the schematic |
+| Beyond the rails, GATE_EN level shifter, waking | at most 0.3 | 0.17949 | V | fast_hot | 0.085961 | 0.17949 | met on the schematic |
+| Beyond the rails, enable lines and the gates they drive, waking | at most 0.3 | 0.084393 | V | slow_cold | 0.058845 | 0.084393 | met on the schematic |
+| Beyond the rails, bias good, waking | at most 0.3 | 0.028826 | V | fast_hot | 0.021229 | 0.028826 | met on the schematic |
+| Beyond the rails, bias start-up, waking | at most 0.3 | 0.028826 | V | fast_hot | 0.021229 | 0.028826 | met on the schematic |
+| Beyond the rails, pass device, powered down | at most 0.3 | 0 | V | tt | 0 | 0 | met on the schematic |
+| Beyond the rails, clamps, their driver and the discharge, powered down | at most 0.3 | 0 | V | tt | 0 | 0 | met on the schematic |
+| Beyond the rails, clamp release nand, powered down | at most 0.3 | 0 | V | tt | 0 | 0 | met on the schematic |
+| Beyond the rails, BIAS_EN level shifter, powered down | at most 0.3 | 0 | V | tt | 0 | 0 | met on the schematic |
+| Beyond the rails, AMP_EN level shifter, powered down | at most 0.3 | 0 | V | tt | 0 | 0 | met on the schematic |
+| Beyond the rails, GATE_EN level shifter, powered down | at most 0.3 | 0 | V | tt | 0 | 0 | met on the schematic |
+| Beyond the rails, enable lines and the gates they drive, powered down | at most 0.3 | 1e-10 | V | slow_cold | 0 | 1e-10 | met on the schematic |
+| Beyond the rails, bias good, powered down | at most 0.3 | 1e-10 | V | slow_cold | 0 | 1e-10 | met on the schematic |
+| Beyond the rails, bias start-up, powered down | at most 0.3 | 0 | V | tt | 0 | 0 | met on the schematic |
 
 ## 5 Operation
 
@@ -130,12 +154,22 @@ A higher TRIM code gives a higher output, and code 8 is the middle of the range.
 
 ### 5.3 Current limit and short circuit
 
-The amplifier output has a floor set by a replica of the pass device (a 1 um finger beside it in lirreg_pass and a follower finger beside the buffer's follower), designed to hold the pass current near 36 mA with the output in regulation. While VOUT is low the replica current drops from 7.2 to 5.2 uA and the limit folds back, so a shorted output draws less than a working one. The fold-back switch is 2 um long, so the share returns gradually as VOUT rises. Measured into 0.1, 15 and 25 Ohm, the VIN current was 26.9 to 41.5 mA over the three corners, highest at fast_hot into 25 Ohm, and 35.9 to 42.6 mA into 15 and 25 Ohm over 10 mismatch samples at fast_hot (run J, section 4).
+The amplifier output has a floor set by a replica of the pass device (a 1 um finger beside it in lirreg_pass and a follower finger beside the buffer's follower), designed to hold the pass current near 36 mA with the output in regulation. While VOUT is low the replica current drops from 7.2 to 5.2 uA and the limit folds back, so a shorted output draws less than a working one. The fold-back switch is 2 um long, so the share returns gradually as VOUT rises. Measured into 0.1, 15 and 25 Ohm, the VIN current was 26.9 to 41.5 mA over the three corners, highest at fast_hot into 25 Ohm, and 36.0 to 44.1 mA into 15 and 25 Ohm over 10 mismatch samples at fast_hot (run K, section 4).
 
 ### 5.4 Power-down
 
 With GATE_EN, AMP_EN and BIAS_EN low the pass gate and the amplifier output are clamped to VIN, every bias current is off and the output is discharged through about 1.1 kOhm by an NMOS gated from VDDD. The level shifters hold the off state with VDDD absent.
 
+### 5.5 Stability
+
+The loop is broken at the divider's top by a Middlebrook double injection, and its phase margin is read there at every corner and load. The amplifier's own positive loop, through the sense device and the low-passed tail and sink shares, stays closed at that break, so the break sees the regulator's gain divided by one less that inner loop's gain. Where the inner loop's DC gain exceeds one, the loop seen from the divider has one right-half-plane pole, starts near 180 deg and is read by Nyquist: the count of open-loop right-half-plane poles is taken from the amplifier's own response with the divider broken, 1 + T must turn around the origin counter-clockwise as often, and the margin is 180 deg plus the phase at the last unity-gain crossing, tracked from the first point's branch. A read whose count leaves a closed-loop right-half-plane pole fails with its reason rather than giving a figure.
+
+The loop is also broken at the pass gate, where every loop through the gate is open and no open-loop right-half-plane pole exists. That margin is a second figure with its own row at the mismatch loads. It reads 3 to 10 deg above the divider's, because it also opens the fast local loop through the buffer's share, so the divider's figure is the one specified.
+
+The inner loop's gain is printed as the slow adaptive loop gain (row adaptive_loop_bound, at most 0.8). It is the amplifier's own loop with the regulator's loop open. Above one the amplifier alone is bistable, which matters only where the regulator's loop is open or saturated (VIN arriving late or ramping through dropout, recovery from the current limit). With the loop closed its effect is a slow monotonic tail after a load change, with the share filter's time constant of about 37 us at slow_cold, held by the row small_step_settle (a 1 to 2 mA step with 1 us edges at reltol 1e-5).
+
+In run K the phase margin at the divider was 48.8 to 56.7 deg over five mismatch samples at 1, 3 and 5 mA at slow_cold, and 56.7 to 64.3 deg at the pass gate. The inner loop read above one on the samples with the most mismatch (at most 1.10), and the small step settled within 10 % of its dip in at most 84.6 us against 86.7 us.
+
 ## 6 Verification
 
-The table of section 4 comes from run J. The error amplifier, buffer and adaptive mirror are drawn; each passes DRC, LVS and extraction and its own row in its configuration of kind analog (signoff/lirreg_erroramp.toml, lirreg_buffer.toml, lirreg_adaptive.toml), with the project's own LU.b and wide-metal spacing figures as rows. The shortest bench of each block was run at the crossings of the ranges outside CI (doc/crossings.md). The sequencer's reset test and its flow were added after run J, so the rows logic_reset, logic_setup_slack, logic_hold_slack and logic_routing read "not measured" in that table. Run alone with `signoff sim signoff/lirreg.toml logic_reset` and `logic_flow` on the branch that brought them, the reset test found no unknown output after reset in any of 17 states, and the routed sequencer had 798.7 ns of setup slack (slow corner), 0.147 ns of hold slack (fast corner) and no route violations. Every item that fails stands in signoff/pending: the Verilog-A model, the sequencer's self-checking bench, the phase margin and slow-loop gain of one mismatch sample at slow_cold and 1 mA after three recorded attempts, the inrush stretch row, and two cases at the crossings. Only the last line SIGNOFF PASS of `signoff run` signs the macro off.
+The table of section 4 comes from run K, the sign-off inside CI. The error amplifier, buffer and adaptive mirror are drawn; each passes DRC, LVS and extraction and its own row in its configuration of kind analog (signoff/lirreg_erroramp.toml, lirreg_buffer.toml, lirreg_adaptive.toml), with the project's own LU.b and wide-metal spacing figures as rows, and each ended SIGNOFF PASS in run K. The shortest bench of each block was run at the crossings of the ranges outside CI, on an older commit (doc/crossings.md). The sequencer's reset test found no unknown output after reset, and the routed sequencer had 798.7 ns of setup slack (slow corner), 0.147 ns of hold slack (fast corner) and no route violations. Every item that fails stands in signoff/pending: the Verilog-A model, the sequencer's self-checking bench, the gain of the amplifier's own inner loop on the samples with the most mismatch after three recorded attempts, the inrush stretch row, and two cases at the crossings. Only the last line SIGNOFF PASS of `signoff run` signs the macro off.

@@ -62,4 +62,4 @@ Not made in this release. The next amplifier needs its output to swing without D
 
 ## What the rows measure, after the read was mended
 
-The -36.3 deg of phase_margin_mismatch was a misread of a stable loop with one open-loop right-half-plane pole (note Stable loop read as unstable at an open-loop pole). Read by Nyquist, sample 5 at slow_cold and 1 mA has 54.2 deg at the divider and 61.1 deg at the pass gate. The slow-loop gain is the amplifier's own loop with the regulator's loop open, not a stability criterion of the regulator, so the conclusion above that a new amplifier is needed is withdrawn. adaptive_loop_bound keeps its limit of 0.8 and stays in signoff/pending at 1.17 after the three attempts recorded here. Above one the amplifier alone is bistable, which matters where the regulator's loop is open or saturated, and those cases are run at the worst sample as their own records.
+The -36.3 deg of phase_margin_mismatch was a misread of a stable loop with one open-loop right-half-plane pole (note Stable loop read as unstable at an open-loop pole). Read by Nyquist, sample 5 at slow_cold and 1 mA has 54.2 deg at the divider and 61.1 deg at the pass gate. The slow-loop gain is the amplifier's own loop with the regulator's loop open, not a stability criterion of the regulator, so the conclusion above that a new amplifier is needed is withdrawn. adaptive_loop_bound keeps its limit of 0.8 and stays in signoff/pending after the three attempts recorded here: 1.17 at sample 5 in run J, and 1.10 at sample 3 in run K (the CI run of d4cb31e), where the bias's new start-up capacitor had changed the mismatch draws and four of fifteen samples read above 0.8. Above one the amplifier alone is bistable, which matters where the regulator's loop is open or saturated, and those cases are run at the worst sample as their own records.
