@@ -35,6 +35,11 @@ set wr_vecnames
 option reltol=1e-5
 echo "small_step: reltol $reltol"
 
+* The operating point comes from a 300 us transient ramp, as in the loop
+* bench: where Newton, gmin and source stepping all fail, ngspice's own
+* fallback is short and left one schematic sample still rising at the step.
+optran 0 0 0 100n 300u 50u
+
 * Steps up to 500 ns: at slow_cold the figures came within 0.01 us and 0.1 uV
 * of those with 100 ns steps, in half the time.
 tran 100n $&stop_at 0 500n

@@ -20,3 +20,7 @@ The bound's criterion is that a well-damped loop leaves no slow tail larger than
 ## Fix
 
 The bound is derived from the loaded filter: 37.2 us x ln 10 + 1 us = 86.7 us. The reason in signoff/lirreg.toml gives the derivation. No circuit change was made for this row.
+
+## Operating point left rising on the schematic side
+
+In the schematic run of `make extracted` on d4cb31e (started 16:43 UTC on 2026-12-25), mismatch sample 2 at slow_cold gave no figure: Newton, gmin and source stepping all failed, ngspice's own transient fallback left the output at 0.04 V at time zero, and the output was still rising 24 mV in the 20 us before the step at 100 us. The post script refused the run, as it should. The bench now takes its operating point from a 300 us transient ramp (optran, as the loop bench does). With it, `signoff sim signoff/lirreg.toml small_step --corner slow_cold --samples 5` gave every sample on both sides: 60.1 to 81.0 us with every block as its schematic, and 44.4 to 84.6 us with the three drawn blocks extracted, the same as run K to 0.001 us.
