@@ -200,6 +200,7 @@ The runs named here are:
 - run L: `signoff sim signoff/lirreg.toml loop --corner slow_cold --at iload=1m --samples 5` and the same at 3 and 5 mA, on commit eb728f6 with the new loop_post.tcl, started at 14:00 and 14:10 UTC on 2026-12-25.
 - run S: `signoff sim signoff/lirreg.toml wakeup --corner C --at iload=10m` at each corner, on commit 8f19736 (before the kick fixes) and ac01b3a (after), with the switches and bias from their schematics.
 - run K: the sign-off run inside .ci/run on a fresh clone of commit d4cb31e, started at 16:14 UTC on 2026-12-25 with an empty HOME. It ended SIGNOFF OPEN, every failing row in signoff/pending. The start-up capacitor added to the bias (D12) changed the mismatch draws, so its samples are not run L's.
+- run M: the sign-off run inside .ci/run on a fresh clone of commit 9f69d57, started at 17:08 UTC on 2026-12-25 with an empty HOME, which differs from run K's commit only in the small-step bench's operating point (design failure note Slow tail after a small load step, and a settling bound set too short). Every row gave run K's figure, except small_step_settle at 84.569 against 84.568 us. The README and the datasheet give its table.
 
 .. list-table::
    :header-rows: 1

@@ -21,7 +21,7 @@ VREF>| bias |-->| erroramp  |-->| buffer  |-->| pass  1000  |--+------- VOUT --+
 
 ## Results
 
-The following table is signoff's spec/table.md from the sign-off run inside .ci/run on a fresh clone of commit d4cb31e, started at 16:14 UTC on 2026-12-25 with an empty HOME (run K), copied without change. That run ended SIGNOFF OPEN: every row that failed is in signoff/pending, with its reason. The error amplifier, buffer and adaptive mirror are simulated from their extracted layouts and the other blocks from their schematics; the command labels such a mixed netlist "on the schematic". The same rows with every block as its schematic are set beside these in doc/extracted.md.
+The following table is signoff's spec/table.md from the sign-off run inside .ci/run on a fresh clone of commit 9f69d57, started at 17:08 UTC on 2026-12-25 with an empty HOME (run M), copied without change. That run ended SIGNOFF OPEN: every row that failed is in signoff/pending, with its reason. The error amplifier, buffer and adaptive mirror are simulated from their extracted layouts and the other blocks from their schematics; the command labels such a mixed netlist "on the schematic". The same rows with every block as its schematic are set beside these in doc/extracted.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -62,7 +62,7 @@ The following table is signoff's spec/table.md from the sign-off run inside .ci/
 | Loop phase margin at 1, 3 and 5 mA, mismatch | at least 45 | 48.781 | deg | slow_cold iload=3m sample 2 | 48.781 | 56.692 | met on the schematic |
 | Loop phase margin broken at the pass gate, 1, 3 and 5 mA, mismatch | at least 45 | 56.715 | deg | slow_cold iload=3m sample 2 | 56.715 | 64.281 | met on the schematic |
 | Gain of the amplifier's own loop through the filtered shares, 1 - plateau/DC gain | at most 0.8 | 1.0985 |  | slow_cold iload=1m sample 3 | -0.37948 | 1.0985 | missed on the schematic |
-| Settling within 10 % of the dip or peak, load step 1 to 2 mA and back in 1 us | at most 86.7 | 84.568 | us | slow_cold sample 3 | 44.392 | 84.568 | met on the schematic |
+| Settling within 10 % of the dip or peak, load step 1 to 2 mA and back in 1 us | at most 86.7 | 84.569 | us | slow_cold sample 3 | 44.391 | 84.569 | met on the schematic |
 | Undershoot, load step 0.2 to 5 mA in 1 us | at most 100 | 5.25 | mV | fast_hot ihigh=5m | 3.865 | 5.25 | met on the schematic |
 | Overshoot, load step 5 to 0.2 mA in 1 us | at most 60 | 3.135 | mV | fast_hot ihigh=5m | 2.152 | 3.135 | met on the schematic |
 | Output step of each trim code | at least 2, at most 6 | 3.1633 | mV | fast_hot | 3.1633 | 3.9404 | met on the schematic |
@@ -102,7 +102,7 @@ make test
 
 The sequencer is placed and routed by the stock OpenROAD flow on sg13g2_stdcell, at its slow and fast Liberty corners with 5 % derates and a 1 MHz clock. `tclsh scripts/logic_flow.tcl DIR` runs it in DIR on two cores and prints the worst setup and hold slack over both corners and the detailed-route violations. A whole run of `tclsh scripts/logic_flow.tcl` on the commit that added the flow (before its merge in ab685bd) took about 70 s of wall time (synthesis 5, floorplan 10, placement 11, clock tree 8, routing 22, finish 15 s), with 798.7 ns of setup slack, 0.147 ns of hold slack and no route violations.
 
-CI runs `bash .ci/run`, which installs what it uses, builds the sequencer and the three drawn blocks (`make build`), runs `make test`, runs `signoff run` whole on each configuration in signoff/ and prints signoff/pending. Run K took 27 min 44 s on 8 cores: the regulator's spec check 21.5 min, its planted fault 5.4 min, the three drawn blocks about 15 s, and the build and tests the rest.
+CI runs `bash .ci/run`, which installs what it uses, builds the sequencer and the three drawn blocks (`make build`), runs `make test`, runs `signoff run` whole on each configuration in signoff/ and prints signoff/pending. Run M took 27 min 32 s on 8 cores: the regulator's spec check 21.6 min, its planted fault 5.0 min, the three drawn blocks about 15 s, and the build and tests the rest.
 
 ## Layout of the repository
 

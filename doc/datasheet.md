@@ -2,7 +2,7 @@
 
 ## 1 Description
 
-lirreg is a linear regulator macro on IHP SG13G2 for a switchable 1.2 V microcontroller core domain. It runs from 2.7 to 3.6 V on VIN and delivers 1.2 V at 0.1 to 20 mA into an off-chip 1 uF capacitor with 20 mOhm ESR, from -40 to 105 C. The output pole is dominant. A 1:1000 sense device beside the 5 mm sg13_hv PMOS pass device feeds load-tracking bias to the folded-cascode error amplifier and to the PMOS source follower that drives the pass gate, so the amplifier and gate poles rise with the crossover as the load grows. The output is trimmed by a 4-bit code, in steps of 3.2 to 3.9 mV over the three corners (run K, section 4). A sequencer on the always-on VDDD supply wakes the bias, the amplifier and the pass gate in order and then asserts ready.
+lirreg is a linear regulator macro on IHP SG13G2 for a switchable 1.2 V microcontroller core domain. It runs from 2.7 to 3.6 V on VIN and delivers 1.2 V at 0.1 to 20 mA into an off-chip 1 uF capacitor with 20 mOhm ESR, from -40 to 105 C. The output pole is dominant. A 1:1000 sense device beside the 5 mm sg13_hv PMOS pass device feeds load-tracking bias to the folded-cascode error amplifier and to the PMOS source follower that drives the pass gate, so the amplifier and gate poles rise with the crossover as the load grows. The output is trimmed by a 4-bit code, in steps of 3.2 to 3.9 mV over the three corners (run M, section 4). A sequencer on the always-on VDDD supply wakes the bias, the amplifier and the pass gate in order and then asserts ready.
 
 The error amplifier, the gate buffer and the adaptive mirror are drawn in Magic from the kit's PCells (layout/), and every figure in this datasheet comes from a simulation in which those three blocks are their extracted layouts and every other block is its schematic (transistors, kit models, estimated wire loads between blocks), in the sign-off run named with each table. No figure here comes from the model, which is not built yet.
 
@@ -49,7 +49,7 @@ VIN must be present before en is asserted. Ready follows a fixed count and canno
 
 Many sg13_hv gates hold the full VIN across their oxide. These devices are rated for a gate-source voltage of 3.3 V at a length of 0.5 um or more (IHP SG13G2 process specification, section 2.5), so at the top of the VIN range they see 0.3 V above their rating while the regulator is on or off, and their lifetime there must be taken from the kit's reliability rules. No node may go further than that: every group is held within 0.3 V beyond the rails it switches between (VIN or VDDD above, VSS below), below a junction's turn-on, so that no transient forward-biases a drain or adds more than 0.3 V to an oxide.
 
-The wake-up and power-down benches record the largest voltage across each pair of terminals of every sg13_hv device, by group, and how far and for how long any node of the group goes beyond its rails. The following table gives the figures of run K (section 4), read from its wake-up runs at 10 mA with the sequencer acting, as gate-source / gate-drain / drain-source in volts.
+The wake-up and power-down benches record the largest voltage across each pair of terminals of every sg13_hv device, by group, and how far and for how long any node of the group goes beyond its rails. The following table gives the figures of run M (section 4), read from its wake-up runs at 10 mA with the sequencer acting, as gate-source / gate-drain / drain-source in volts.
 
 | Group | Devices | slow_cold, 2.7 V | tt, 3.3 V | fast_hot, 3.6 V | Largest excursion beyond the rails |
 |---|---|---|---|---|---|
@@ -63,11 +63,11 @@ The wake-up and power-down benches record the largest voltage across each pair o
 | bias good | bias-good sense, hysteresis and inverter | 2.70 / 2.72 / 2.71 | 3.30 / 3.33 / 3.31 | 3.60 / 3.63 / 3.61 | 0.029 V above VIN on the core diode for 1.7 ns (fast_hot) |
 | start-up | bias start-up switch, pull-up and kick device | 2.70 / 2.70 / 2.72 | 3.30 / 3.30 / 3.33 | 3.60 / 3.60 / 3.63 | 0.029 V above VIN on the core diode for 1.7 ns (fast_hot) |
 
-The largest excursions are the level-shifter outputs, pulled below VSS for about 3 ns as the latch's other side falls. A 0.1 pF capacitor to VSS on each output holds them to 0.18 V (0.5 V before it was added). Powered down, at every corner of run K, no node of any group goes beyond its rails, and the full-swing devices hold VIN across their terminals.
+The largest excursions are the level-shifter outputs, pulled below VSS for about 3 ns as the latch's other side falls. A 0.1 pF capacitor to VSS on each output holds them to 0.18 V (0.5 V before it was added). Powered down, at every corner of run M, no node of any group goes beyond its rails, and the full-swing devices hold VIN across their terminals.
 
 ## 4 Electrical characteristics
 
-The following table is signoff's spec/table.md from the sign-off run inside .ci/run on a fresh clone of commit d4cb31e, started at 16:14 UTC on 2026-12-25 (run K), copied without change. That run ended SIGNOFF OPEN, with every failing row in signoff/pending. Each row gives its limit, the worst value over the corners it runs at and where that value was found. The error amplifier, buffer and adaptive mirror are simulated from their extracted layouts and every other block from its schematic, which the command's status column calls "on the schematic". doc/extracted.md sets each row beside the same row with every block as its schematic.
+The following table is signoff's spec/table.md from the sign-off run inside .ci/run on a fresh clone of commit 9f69d57, started at 17:08 UTC on 2026-12-25 (run M), copied without change. That run ended SIGNOFF OPEN, with every failing row in signoff/pending. Each row gives its limit, the worst value over the corners it runs at and where that value was found. The error amplifier, buffer and adaptive mirror are simulated from their extracted layouts and every other block from its schematic, which the command's status column calls "on the schematic". doc/extracted.md sets each row beside the same row with every block as its schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -108,7 +108,7 @@ The following table is signoff's spec/table.md from the sign-off run inside .ci/
 | Loop phase margin at 1, 3 and 5 mA, mismatch | at least 45 | 48.781 | deg | slow_cold iload=3m sample 2 | 48.781 | 56.692 | met on the schematic |
 | Loop phase margin broken at the pass gate, 1, 3 and 5 mA, mismatch | at least 45 | 56.715 | deg | slow_cold iload=3m sample 2 | 56.715 | 64.281 | met on the schematic |
 | Gain of the amplifier's own loop through the filtered shares, 1 - plateau/DC gain | at most 0.8 | 1.0985 |  | slow_cold iload=1m sample 3 | -0.37948 | 1.0985 | missed on the schematic |
-| Settling within 10 % of the dip or peak, load step 1 to 2 mA and back in 1 us | at most 86.7 | 84.568 | us | slow_cold sample 3 | 44.392 | 84.568 | met on the schematic |
+| Settling within 10 % of the dip or peak, load step 1 to 2 mA and back in 1 us | at most 86.7 | 84.569 | us | slow_cold sample 3 | 44.391 | 84.569 | met on the schematic |
 | Undershoot, load step 0.2 to 5 mA in 1 us | at most 100 | 5.25 | mV | fast_hot ihigh=5m | 3.865 | 5.25 | met on the schematic |
 | Overshoot, load step 5 to 0.2 mA in 1 us | at most 60 | 3.135 | mV | fast_hot ihigh=5m | 2.152 | 3.135 | met on the schematic |
 | Output step of each trim code | at least 2, at most 6 | 3.1633 | mV | fast_hot | 3.1633 | 3.9404 | met on the schematic |
@@ -154,7 +154,7 @@ A higher TRIM code gives a higher output, and code 8 is the middle of the range.
 
 ### 5.3 Current limit and short circuit
 
-The amplifier output has a floor set by a replica of the pass device (a 1 um finger beside it in lirreg_pass and a follower finger beside the buffer's follower), designed to hold the pass current near 36 mA with the output in regulation. While VOUT is low the replica current drops from 7.2 to 5.2 uA and the limit folds back, so a shorted output draws less than a working one. The fold-back switch is 2 um long, so the share returns gradually as VOUT rises. Measured into 0.1, 15 and 25 Ohm, the VIN current was 26.9 to 41.5 mA over the three corners, highest at fast_hot into 25 Ohm, and 36.0 to 44.1 mA into 15 and 25 Ohm over 10 mismatch samples at fast_hot (run K, section 4).
+The amplifier output has a floor set by a replica of the pass device (a 1 um finger beside it in lirreg_pass and a follower finger beside the buffer's follower), designed to hold the pass current near 36 mA with the output in regulation. While VOUT is low the replica current drops from 7.2 to 5.2 uA and the limit folds back, so a shorted output draws less than a working one. The fold-back switch is 2 um long, so the share returns gradually as VOUT rises. Measured into 0.1, 15 and 25 Ohm, the VIN current was 26.9 to 41.5 mA over the three corners, highest at fast_hot into 25 Ohm, and 36.0 to 44.1 mA into 15 and 25 Ohm over 10 mismatch samples at fast_hot (run M, section 4).
 
 ### 5.4 Power-down
 
@@ -168,8 +168,8 @@ The loop is also broken at the pass gate, where every loop through the gate is o
 
 The inner loop's gain is printed as the slow adaptive loop gain (row adaptive_loop_bound, at most 0.8). It is the amplifier's own loop with the regulator's loop open. Above one the amplifier alone is bistable, which matters only where the regulator's loop is open or saturated (VIN arriving late or ramping through dropout, recovery from the current limit). With the loop closed its effect is a slow monotonic tail after a load change, with the share filter's time constant of about 37 us at slow_cold, held by the row small_step_settle (a 1 to 2 mA step with 1 us edges at reltol 1e-5).
 
-In run K the phase margin at the divider was 48.8 to 56.7 deg over five mismatch samples at 1, 3 and 5 mA at slow_cold, and 56.7 to 64.3 deg at the pass gate. The inner loop read above one on the samples with the most mismatch (at most 1.10), and the small step settled within 10 % of its dip in at most 84.6 us against 86.7 us.
+In run M the phase margin at the divider was 48.8 to 56.7 deg over five mismatch samples at 1, 3 and 5 mA at slow_cold, and 56.7 to 64.3 deg at the pass gate. The inner loop read above one on the samples with the most mismatch (at most 1.10), and the small step settled within 10 % of its dip in at most 84.6 us against 86.7 us.
 
 ## 6 Verification
 
-The table of section 4 comes from run K, the sign-off inside CI. The error amplifier, buffer and adaptive mirror are drawn; each passes DRC, LVS and extraction and its own row in its configuration of kind analog (signoff/lirreg_erroramp.toml, lirreg_buffer.toml, lirreg_adaptive.toml), with the project's own LU.b and wide-metal spacing figures as rows, and each ended SIGNOFF PASS in run K. The shortest bench of each block was run at the crossings of the ranges outside CI, on an older commit (doc/crossings.md). The sequencer's reset test found no unknown output after reset, and the routed sequencer had 798.7 ns of setup slack (slow corner), 0.147 ns of hold slack (fast corner) and no route violations. Every item that fails stands in signoff/pending: the Verilog-A model, the sequencer's self-checking bench, the gain of the amplifier's own inner loop on the samples with the most mismatch after three recorded attempts, the inrush stretch row, and two cases at the crossings. Only the last line SIGNOFF PASS of `signoff run` signs the macro off.
+The table of section 4 comes from run M, the sign-off inside CI. The error amplifier, buffer and adaptive mirror are drawn; each passes DRC, LVS and extraction and its own row in its configuration of kind analog (signoff/lirreg_erroramp.toml, lirreg_buffer.toml, lirreg_adaptive.toml), with the project's own LU.b and wide-metal spacing figures as rows, and each ended SIGNOFF PASS in run M. The shortest bench of each block was run at the crossings of the ranges outside CI, on an older commit (doc/crossings.md). The sequencer's reset test found no unknown output after reset, and the routed sequencer had 798.7 ns of setup slack (slow corner), 0.147 ns of hold slack (fast corner) and no route violations. Every item that fails stands in signoff/pending: the Verilog-A model, the sequencer's self-checking bench, the gain of the amplifier's own inner loop on the samples with the most mismatch after three recorded attempts, the inrush stretch row, and two cases at the crossings. Only the last line SIGNOFF PASS of `signoff run` signs the macro off.
