@@ -16,4 +16,4 @@ A plain Newton try ahead of the ramp (optran 1 0 0 ...) was tried first and drop
 
 In the schematic run that `make extracted` made on d163110 (09:35 UTC on 2026-12-25), mismatch sample 5 at slow_cold and 5 mA again lost its operating point in the ramp, so doc/extracted.md reads "not measured" for the two mismatch loop rows on that side. The extracted side, which CI runs, finished every loop run in run J. The same sample failed on the extracted side in run I, when only the bias-good feedback device differed, so the ramp is still sensitive at this sample; it is not mended in this release.
 
-The schematic run of `make extracted` on d4cb31e (16:43 UTC on 2026-12-25) lost the same kind of operating point at slow_cold, 5 mA, mismatch sample 3 (timestep too small in the ramp), so doc/extracted.md reads "not measured" for the three mismatch loop rows on that side. The extracted side finished every loop run in run K.
+The schematic runs of `make extracted` on d4cb31e (16:43 UTC on 2026-12-25) and on 9f69d57 (17:37 UTC) lost the same kind of operating point at slow_cold, 5 mA, mismatch sample 3 (timestep too small in the ramp), so doc/extracted.md reads "not measured" for the three mismatch loop rows on that side. The extracted side finished every loop run in runs K and M.
