@@ -12,6 +12,7 @@ module sequencer_reset;
   logic clk;
   logic rst_n;
   logic en;
+  logic power_good;
   logic bias_en;
   logic amp_en;
   logic gate_en;
@@ -25,22 +26,25 @@ module sequencer_reset;
   logic [3:0] unknown_seen = '0;
 
   lirreg_sequencer dut (
-    .clk     (clk),
-    .rst_n   (rst_n),
-    .en      (en),
-    .bias_en (bias_en),
-    .amp_en  (amp_en),
-    .gate_en (gate_en),
-    .ready   (ready)
+    .clk        (clk),
+    .rst_n      (rst_n),
+    .en         (en),
+    .power_good (power_good),
+    .bias_en    (bias_en),
+    .amp_en     (amp_en),
+    .gate_en    (gate_en),
+    .ready      (ready)
   );
 
   // Icarus 13 gets $isunknown wrong, so every check reads these plain wires
   // bit by bit. A reduction XOR is unknown if any bit of the register is.
-  wire [3:0] outputs  = {bias_en, amp_en, gate_en, ready};
-  wire [3:0] registers = {^dut.en_meta, ^dut.en_sync, ^dut.state, ^dut.count};
+  wire [3:0] outputs   = {bias_en, amp_en, gate_en, ready};
+  wire [5:0] registers = {^dut.en_meta, ^dut.en_sync, ^dut.power_good_meta,
+                          ^dut.power_good_sync, ^dut.state, ^dut.count};
 
   string output_names[4]   = '{"ready", "gate_en", "amp_en", "bias_en"};
-  string register_names[4] = '{"count", "state", "en_sync", "en_meta"};
+  string register_names[6] = '{"count", "state", "power_good_sync", "power_good_meta",
+                               "en_sync", "en_meta"};
 
   // ----------------------------------------------------------------------------
   // Clock
@@ -64,16 +68,18 @@ module sequencer_reset;
   // Checks
   // ----------------------------------------------------------------------------
 
-  function automatic logic [3:0] decoded(input logic [2:0] state);
+  // bias_en, amp_en and gate_en of each state. Ready may be high in READY_ON
+  // alone, and is low there while a fall of power good passes through.
+  function automatic logic [2:0] decoded(input logic [2:0] state);
     case (state)
-      dut.OFF:       return 4'b0000;
-      dut.BIAS_ON:   return 4'b1000;
-      dut.AMP_ON:    return 4'b1100;
-      dut.GATE_ON:   return 4'b1110;
-      dut.READY_ON:  return 4'b1111;
-      dut.STOP_AMP:  return 4'b1100;
-      dut.STOP_BIAS: return 4'b1000;
-      default:       return 4'bxxxx;
+      dut.OFF:       return 3'b000;
+      dut.BIAS_ON:   return 3'b100;
+      dut.AMP_ON:    return 3'b110;
+      dut.GATE_ON:   return 3'b111;
+      dut.READY_ON:  return 3'b111;
+      dut.STOP_AMP:  return 3'b110;
+      dut.STOP_BIAS: return 3'b100;
+      default:       return 3'bxxx;
     endcase
   endfunction
 
@@ -87,11 +93,24 @@ module sequencer_reset;
         high_outputs++;
         $display("output %s high %s", output_names[bit_index], where);
       end
+    end
+    for (int bit_index = 0; bit_index < 6; bit_index++) begin
       if (registers[bit_index] !== 1'b0 && registers[bit_index] !== 1'b1) begin
         unknown_registers++;
         $display("unknown register %s %s", register_names[bit_index], where);
       end
     end
+  endtask
+
+  // Stops the test unless the sequencer holds exactly this state, count,
+  // power good synchroniser and ready.
+  task automatic expect_here(input string name, input logic [2:0] state, input int count,
+                             input logic meta, input logic sync, input logic ready_level);
+    if (dut.state !== state || dut.count !== count || dut.power_good_meta !== meta
+        || dut.power_good_sync !== sync || ready !== ready_level)
+      $fatal(1, "%s: state %0d, count %0d, power good flops %b%b and ready %b, not %0d, %0d, %b%b and %b",
+             name, dut.state, dut.count, dut.power_good_meta, dut.power_good_sync, ready,
+             state, count, meta, sync, ready_level);
   endtask
 
   // ----------------------------------------------------------------------------
@@ -120,12 +139,13 @@ module sequencer_reset;
     end
   endtask
 
-  // Reset is asserted between edges with en as it stands, held for three
-  // clocks, and released with en low. The sequencer must then sit in OFF.
+  // Reset is asserted between edges with en and power good as they stand,
+  // held for three clocks, and released with en low. The sequencer must then
+  // sit in OFF.
   task automatic reset_here(input string name);
     string where;
 
-    if (outputs !== decoded(dut.state))
+    if (outputs[3:1] !== decoded(dut.state) || (ready !== 1'b0 && dut.state !== dut.READY_ON))
       $fatal(1, "%s: outputs %b before reset do not match the state", name, outputs);
     states++;
 
@@ -163,10 +183,11 @@ module sequencer_reset;
     #1;
     check_reset("when reset is asserted at power-up");
 
-    // en and the clock start during reset
-    clk = 1'b0;
-    en  = 1'b1;
-    clock_on = 1'b1;
+    // en, power good and the clock start during reset
+    clk        = 1'b0;
+    en         = 1'b1;
+    power_good = 1'b1;
+    clock_on   = 1'b1;
     for (int clock = 0; clock < 4; clock++) begin
       clocks(1);
       check_reset("while reset is held from power-up");
@@ -179,7 +200,8 @@ module sequencer_reset;
       check_reset("after reset is released from power-up");
     end
 
-    // en inside the synchroniser
+    // ---- off, en and power good in their synchronisers ----------------------------
+    power_good = 1'b0;
     en = 1'b1;
     clocks(1);
     if (dut.en_meta !== 1'b1 || dut.en_sync !== 1'b0)
@@ -192,7 +214,17 @@ module sequencer_reset;
       $fatal(1, "en did not reach the second synchroniser flop with the state still OFF");
     reset_here("OFF, en synchronised");
 
-    // wake-up, start, middle and end of each count
+    power_good = 1'b1;
+    clocks(1);
+    expect_here("power good rising in OFF", dut.OFF, 0, 1'b1, 1'b0, 1'b0);
+    reset_here("OFF, power good in the first synchroniser flop");
+
+    clocks(2);
+    expect_here("power good high in OFF", dut.OFF, 0, 1'b1, 1'b1, 1'b0);
+    reset_here("OFF, power good synchronised");
+
+    // ---- wake-up with power good low, start, middle and end of each count ---------
+    power_good = 1'b0;
     wake_to(dut.BIAS_ON, 0);
     reset_here("BIAS_ON, count 0");
     wake_to(dut.BIAS_ON, 8);
@@ -209,15 +241,128 @@ module sequencer_reset;
 
     wake_to(dut.GATE_ON, 0);
     reset_here("GATE_ON, count 0");
+    wake_to(dut.GATE_ON, 0);
+    clocks(dut.READY_CLOCKS + 4);
+    expect_here("power good low in GATE_ON", dut.GATE_ON, 0, 1'b0, 1'b0, 1'b0);
+    reset_here("GATE_ON, waiting for power good");
+
+    // ---- power good rising in GATE_ON ------------------------------------------
+    wake_to(dut.GATE_ON, 0);
+    clocks(4);
+    power_good = 1'b1;
+    clocks(1);
+    expect_here("power good rising in GATE_ON", dut.GATE_ON, 0, 1'b1, 1'b0, 1'b0);
+    reset_here("GATE_ON, power good in the first synchroniser flop");
+
+    power_good = 1'b0;
+    wake_to(dut.GATE_ON, 0);
+    power_good = 1'b1;
+    clocks(2);
+    expect_here("power good synchronised in GATE_ON", dut.GATE_ON, 0, 1'b1, 1'b1, 1'b0);
+    reset_here("GATE_ON, power good synchronised");
+
+    // ---- wake-up with power good high, through each count --------------------------
+    power_good = 1'b1;
+    wake_to(dut.BIAS_ON, 8);
+    reset_here("BIAS_ON, power good high");
+    wake_to(dut.AMP_ON, 4);
+    reset_here("AMP_ON, power good high");
+
+    wake_to(dut.GATE_ON, 0);
+    reset_here("GATE_ON, count 0, power good high");
     wake_to(dut.GATE_ON, dut.READY_CLOCKS / 2);
     reset_here("GATE_ON, middle of its count");
     wake_to(dut.GATE_ON, dut.READY_CLOCKS - 1);
     reset_here("GATE_ON, end of its count");
 
     wake_to(dut.READY_ON, 0);
-    reset_here("READY_ON");
+    expect_here("ready", dut.READY_ON, 0, 1'b1, 1'b1, 1'b1);
+    reset_here("READY_ON, power good high");
 
-    // shutdown from each state that en can leave
+    // ---- power good falling in READY_ON --------------------------------------------
+    power_good = 1'b1;
+    wake_to(dut.READY_ON, 0);
+    power_good = 1'b0;
+    clocks(1);
+    expect_here("power good falling in READY_ON", dut.READY_ON, 0, 1'b0, 1'b1, 1'b1);
+    reset_here("READY_ON, power good falling in the first synchroniser flop");
+
+    power_good = 1'b1;
+    wake_to(dut.READY_ON, 0);
+    power_good = 1'b0;
+    clocks(2);
+    expect_here("ready dropped in READY_ON", dut.READY_ON, 0, 1'b0, 1'b0, 1'b0);
+    reset_here("READY_ON, ready dropped by power good");
+
+    power_good = 1'b1;
+    wake_to(dut.READY_ON, 0);
+    power_good = 1'b0;
+    clocks(3);
+    expect_here("back to the count after ready dropped", dut.GATE_ON, 0, 1'b0, 1'b0, 1'b0);
+    if (gate_en !== 1'b1)
+      $fatal(1, "gate_en fell with power good");
+    reset_here("GATE_ON, after ready dropped");
+
+    // a low of one clock only still drops ready and restarts the count
+    power_good = 1'b1;
+    wake_to(dut.READY_ON, 0);
+    power_good = 1'b0;
+    clocks(1);
+    power_good = 1'b1;
+    clocks(1);
+    expect_here("power good low for one clock in READY_ON", dut.READY_ON, 0, 1'b1, 1'b0, 1'b0);
+    reset_here("READY_ON, power good low for one clock");
+
+    power_good = 1'b1;
+    wake_to(dut.READY_ON, 0);
+    power_good = 1'b0;
+    clocks(1);
+    power_good = 1'b1;
+    clocks(2);
+    expect_here("count after a short low of power good", dut.GATE_ON, 0, 1'b1, 1'b1, 1'b0);
+    clocks(dut.READY_CLOCKS - 1);
+    expect_here("end of the count after a short low", dut.GATE_ON, dut.READY_CLOCKS - 1, 1'b1, 1'b1, 1'b0);
+    clocks(1);
+    expect_here("ready again after a full count", dut.READY_ON, 0, 1'b1, 1'b1, 1'b1);
+    reset_here("READY_ON, again after power good returned");
+
+    // ---- power good falling during the count -----------------------------------------
+    power_good = 1'b1;
+    wake_to(dut.GATE_ON, dut.READY_CLOCKS / 2);
+    power_good = 1'b0;
+    clocks(1);
+    expect_here("power good falling in GATE_ON", dut.GATE_ON, dut.READY_CLOCKS / 2 + 1, 1'b0, 1'b1, 1'b0);
+    reset_here("GATE_ON, power good falling in the first synchroniser flop");
+
+    power_good = 1'b1;
+    wake_to(dut.GATE_ON, dut.READY_CLOCKS / 2);
+    power_good = 1'b0;
+    clocks(2);
+    expect_here("power good fallen in GATE_ON", dut.GATE_ON, dut.READY_CLOCKS / 2 + 2, 1'b0, 1'b0, 1'b0);
+    clocks(1);
+    expect_here("count cleared in GATE_ON", dut.GATE_ON, 0, 1'b0, 1'b0, 1'b0);
+    reset_here("GATE_ON, count cleared by power good");
+
+    // a full count again after power good returns
+    power_good = 1'b1;
+    wake_to(dut.GATE_ON, dut.READY_CLOCKS / 2);
+    power_good = 1'b0;
+    clocks(4);
+    power_good = 1'b1;
+    clocks(2 + dut.READY_CLOCKS - 1);
+    expect_here("count restarted in GATE_ON", dut.GATE_ON, dut.READY_CLOCKS - 1, 1'b1, 1'b1, 1'b0);
+    reset_here("GATE_ON, end of a count restarted by power good");
+
+    // power good falls as the count ends: READY_ON is entered with ready low
+    power_good = 1'b1;
+    wake_to(dut.GATE_ON, dut.READY_CLOCKS - 2);
+    power_good = 1'b0;
+    clocks(2);
+    expect_here("power good falling at the end of the count", dut.READY_ON, 0, 1'b0, 1'b0, 1'b0);
+    reset_here("READY_ON, entered as power good fell");
+
+    // ---- shutdown from each state that en can leave --------------------------------
+    power_good = 1'b0;
     wake_to(dut.BIAS_ON, 8);
     shut_to(dut.OFF);
     reset_here("OFF, after en fell in BIAS_ON");
@@ -226,6 +371,11 @@ module sequencer_reset;
     shut_to(dut.STOP_BIAS);
     reset_here("STOP_BIAS, after en fell in AMP_ON");
 
+    wake_to(dut.GATE_ON, 0);
+    shut_to(dut.STOP_AMP);
+    reset_here("STOP_AMP, after en fell in GATE_ON, power good low");
+
+    power_good = 1'b1;
     wake_to(dut.GATE_ON, dut.READY_CLOCKS / 2);
     shut_to(dut.STOP_AMP);
     reset_here("STOP_AMP, after en fell in GATE_ON");
@@ -237,6 +387,25 @@ module sequencer_reset;
     wake_to(dut.READY_ON, 0);
     shut_to(dut.STOP_BIAS);
     reset_here("STOP_BIAS, after en fell in READY_ON");
+
+    wake_to(dut.READY_ON, 0);
+    shut_to(dut.OFF);
+    reset_here("OFF, after en fell in READY_ON, power good high");
+
+    wake_to(dut.READY_ON, 0);
+    power_good = 1'b0;
+    shut_to(dut.STOP_AMP);
+    reset_here("STOP_AMP, after en and power good fell together in READY_ON");
+
+    power_good = 1'b1;
+    wake_to(dut.READY_ON, 0);
+    power_good = 1'b0;
+    clocks(2);
+    en = 1'b0;
+    clocks(1);
+    expect_here("en falling after ready dropped", dut.GATE_ON, 0, 1'b0, 1'b0, 1'b0);
+    shut_to(dut.STOP_BIAS);
+    reset_here("STOP_BIAS, after en fell with ready dropped");
 
     // result
     $display("unknown_outputs = %0d", $countones(unknown_seen));

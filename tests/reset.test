@@ -43,7 +43,7 @@ proc says {output pattern} {
 # ---- the sequencer as built -----------------------------------------------------
 test reset-1.1 {the sequencer passes with no unknown output} -body {
     lassign [driver product] status output
-    list $status [figure $output] [says $output {^reset test passed: \d+ checks in 17 states$}]
+    list $status [figure $output] [says $output {^reset test passed: \d+ checks in 38 states$}]
 } -result {0 0 1}
 
 # ---- deliberate bugs on a copy ------------------------------------------------
@@ -51,22 +51,42 @@ test reset-2.1 {output flops without reset fail with all four outputs unknown} -
     lassign [driver no_output_reset -rtl [patched reset_no_output_reset]] status output
     list $status [figure $output] \
         [says $output {^unknown output ready when reset is asserted at power-up$}] \
-        [says $output {^output bias_en high when reset is asserted in READY_ON$}]
+        [says $output {^output bias_en high when reset is asserted in READY_ON, power good high$}]
 } -result {1 4 1 1}
 
-test reset-2.2 {a synchroniser without reset fails on its unknown flops} -body {
+test reset-2.2 {an en synchroniser without reset fails on its unknown flops} -body {
     lassign [driver no_sync_reset -rtl [patched reset_no_sync_reset]] status output
     list $status [figure $output] \
         [says $output {^unknown register en_meta when reset is asserted at power-up$}] \
         [says $output {^unknown register en_sync when reset is asserted at power-up$}]
 } -result {1 0 1 1}
 
-test reset-2.3 {ready reset high fails although every output is known} -body {
+test reset-2.3 {a power good synchroniser without reset fails on its unknown flops} -body {
+    lassign [driver no_power_good_sync_reset -rtl [patched reset_no_power_good_sync_reset]] status output
+    list $status [figure $output] \
+        [says $output {^unknown register power_good_meta when reset is asserted at power-up$}] \
+        [says $output {^unknown register power_good_sync when reset is asserted at power-up$}] \
+        [says $output {^output }]
+} -result {1 0 1 1 0}
+
+test reset-2.4 {ready reset high fails although every output is known} -body {
     lassign [driver ready_high -rtl [patched reset_ready_high]] status output
     list $status [figure $output] \
         [says $output {^output ready high when reset is asserted at power-up$}] \
         [says $output {^output gate_en high}]
 } -result {1 0 1 0}
+
+test reset-2.5 {ready that waits for the state drops a clock late and stops the test} -body {
+    lassign [driver ready_late -rtl [patched reset_ready_late]] status output
+    list $status [figure $output] \
+        [says $output {ready dropped in READY_ON: state 4, count 0, power good flops 00 and ready 1, not 4, 0, 00 and 0$}]
+} -result {1 none 1}
+
+test reset-2.6 {a count held through a low of power good stops the test} -body {
+    lassign [driver count_kept -rtl [patched reset_count_kept]] status output
+    list $status [figure $output] \
+        [says $output {count cleared in GATE_ON: state 3, count 18, }]
+} -result {1 none 1}
 
 # ---- missing or garbled input -------------------------------------------------
 test reset-3.1 {a missing sequencer fails} -body {
