@@ -11,7 +11,9 @@ set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold  0.05 [get_clocks clk]
 
 # ---- port budgets -------------------------------------------------------------
-set inputs  [get_ports {rst_n en}]
+# en and power_good are asynchronous and enter through two-flop synchronisers.
+# Their budget as clocked inputs only bounds the wire to the first flop.
+set inputs  [get_ports {rst_n en power_good}]
 set outputs [all_outputs]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
