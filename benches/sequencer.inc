@@ -4,22 +4,23 @@
 
 .include sg13g2_stdcell.spice
 
-.subckt lirreg_seq CLK RST_N EN VDDD VSS BIAS_EN AMP_EN GATE_EN READY
+.subckt lirreg_seq CLK RST_N EN POWER_GOOD VDDD VSS BIAS_EN AMP_EN GATE_EN READY
 
 * input pins and wire
-Cclk  CLK   VSS 5f
-Crst  RST_N VSS 5f
-Cen   EN    VSS 5f
+Cclk   CLK        VSS 5f
+Crst   RST_N      VSS 5f
+Cen    EN         VSS 5f
+Cgood  POWER_GOOD VSS 5f
 
 * input bridges
 * Both thresholds sit at VDDD/2 so that an edge never passes through an
 * unknown state, which Icarus would count as a second clock edge.
-Ain [%vd(CLK VSS) %vd(RST_N VSS) %vd(EN VSS)] [clk_d rst_n_d en_d] seq_adc
+Ain [%vd(CLK VSS) %vd(RST_N VSS) %vd(EN VSS) %vd(POWER_GOOD VSS)] [clk_d rst_n_d en_d power_good_d] seq_adc
 .model seq_adc adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p
 
 * logic in Icarus
 * The d_in and d_out vectors follow the declared port order of the module.
-Alogic [clk_d rst_n_d en_d] [bias_d amp_d gate_d ready_d] seq_logic
+Alogic [clk_d rst_n_d en_d power_good_d] [bias_d amp_d gate_d ready_d] seq_logic
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/lirreg_sequencer.vvp"] delay=1p
 
 * output bridges
