@@ -58,7 +58,7 @@ crossings: build
 # Run after `make signoff`, whose build/signoff/lirreg/spec/table.md is the
 # extracted side.
 BENCHES   := regulate loop headroom trim trim_steps step small_step psrr iq powerdown \
-             wakeup bias shifter sequencer short
+             wakeup bias pgood shifter sequencer short
 SCHEMATIC := build/schematic
 STARTED   := $(shell date -u '+%Y-%m-%d %H:%M')
 COMMIT    := $(shell git rev-parse --short HEAD 2>/dev/null)

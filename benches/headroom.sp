@@ -8,7 +8,8 @@
 .include fixture.inc
 .include static_enables.inc
 
-Xdut vin 0 vddd vref vout bias_en amp_en gate_en trim0 trim1 trim2 trim3 lirreg
+Xdut vin 0 vddd vref vout bias_en amp_en gate_en trim0 trim1 trim2 trim3 pgood lirreg
+Cpgood   pgood  0      5f
 Rload    vout   0      {1.2/iload}
 
 .option method=gear rshunt=1e12

@@ -9,4 +9,5 @@
 .include ../spice/lirreg_pass.spice
 .include ../spice/lirreg_divider.spice
 .include ../spice/lirreg_switches.spice
+.include ../spice/lirreg_pgood.spice
 .include ../spice/lirreg.spice

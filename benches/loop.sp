@@ -12,7 +12,8 @@ Renb     vddd   bias_en  1k
 Rena     vddd   amp_en   1k
 Reng     vddd   gate_en  1k
 
-Xdut vin 0 vddd vref vout vsns drive gate bias_en amp_en gate_en trim0 trim1 trim2 trim3 lirreg_core
+Xdut vin 0 vddd vref vout vsns drive gate bias_en amp_en gate_en trim0 trim1 trim2 trim3 pgood lirreg_core
+Cpgood   pgood  0      5f
 
 * ---- load, resistive for a clean operating point ------------------------------
 Rload    vout   0      {1.2/iload}

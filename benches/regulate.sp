@@ -3,12 +3,12 @@
 * regulate.sp  --  output at 0.1, 10 and 20 mA after wake-up
 * ------------------------------------------------------------------------------
 
-.param vdd=3.3 vddd=1.2 vin_at=0 en_at=20u
+.param vdd=3.3 vddd=1.2 vin_at=0 vin_rise=20u dip_at=0 vin_dip=1.5 dip_edge=2u dip_hold=50u en_at=20u
 .include lirreg_cells.inc
 .include sequencer.inc
 .include supply_ramp.inc
 
-Xdut vin 0 vddd vref vout bias_en amp_en gate_en trim0 trim1 trim2 trim3 lirreg
+Xdut vin 0 vddd vref vout bias_en amp_en gate_en trim0 trim1 trim2 trim3 pgood lirreg
 
 * ---- core load: wake at 0.1 mA, ramp to 10 mA, then to 20 mA -----------------
 * The light load comes first because the regulator cannot sink: after a drop to

@@ -13,7 +13,8 @@
 * real start-up reaches.
 .include staggered_enables.inc
 
-Xdut vin 0 vddd vref vout bias_en amp_en gate_en trim0 trim1 trim2 trim3 lirreg
+Xdut vin 0 vddd vref vout bias_en amp_en gate_en trim0 trim1 trim2 trim3 pgood lirreg
+Cpgood   pgood  0      5f
 Rshort   vout   0      {rshort}
 
 * 1 TOhm at every node and gmin of 100 pS, as in the trim fixture, for the

@@ -8,7 +8,8 @@
 .include fixture.inc
 .include static_enables.inc
 
-Xdut vin 0 vddd vref vout bias_en amp_en gate_en trim0 trim1 trim2 trim3 lirreg
+Xdut vin 0 vddd vref vout bias_en amp_en gate_en trim0 trim1 trim2 trim3 pgood lirreg
+Cpgood   pgood  0      5f
 
 * ---- load: 1 mA, a step to 2 mA and back ---------------------------------------
 Vset     iset   0      PWL(0 1m {rise_at} 1m {rise_at+1u} 2m {fall_at} 2m {fall_at+1u} 1m)

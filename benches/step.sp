@@ -8,7 +8,8 @@
 .include fixture.inc
 .include static_enables.inc
 
-Xdut vin 0 vddd vref vout bias_en amp_en gate_en trim0 trim1 trim2 trim3 lirreg
+Xdut vin 0 vddd vref vout bias_en amp_en gate_en trim0 trim1 trim2 trim3 pgood lirreg
+Cpgood   pgood  0      5f
 
 * ---- load steps at 300 us and 400 us ------------------------------------------
 Vset     iset   0      PWL(0 0.2m 300u 0.2m 301u {ihigh} 400u {ihigh} 401u 0.2m)

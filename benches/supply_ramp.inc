@@ -2,9 +2,15 @@
 * supply_ramp.inc  --  supplies, VIN late when vin_at is set, sequencer
 * ------------------------------------------------------------------------------
 
-* VIN is present from the start unless vin_at is set, then it ramps in 20 us.
+* VIN is present from the start unless vin_at is set, then it ramps from 0 in
+* vin_rise. With dip_at set it falls to vin_dip there in dip_edge, stays for
+* dip_hold and returns in dip_edge.
 .param vin_start={vin_at > 0 ? 0 : vdd}
-Vsupply  vsup   0      PWL(0 {vin_start} {vin_at+1n} {vin_start} {vin_at+20u} {vdd})
+.param dip_start={dip_at > 0 ? dip_at : 1}
+Vsupply  vsup   0      PWL(0 {vin_start} {vin_at+1n} {vin_start} {vin_at+vin_rise} {vdd}
++                          {dip_start} {vdd} {dip_start+dip_edge} {vin_dip}
++                          {dip_start+dip_edge+dip_hold} {vin_dip}
++                          {dip_start+2*dip_edge+dip_hold} {vdd})
 Rsupply  vsup   vin    50m
 Csupply  vin    0      100n
 Vlogic   vddds  0      {vddd}
@@ -34,4 +40,4 @@ Rrst     rsts   rst_n  1k
 Ven      ens    0      PWL(0 0 {en_at} 0 {en_at+5n} {vddd})
 Ren      ens    en     1k
 
-Xseq     clk rst_n en vddd 0 bias_en amp_en gate_en ready  lirreg_seq
+Xseq     clk rst_n en pgood vddd 0 bias_en amp_en gate_en ready  lirreg_seq

@@ -28,7 +28,8 @@ Rtrim1   tdrv1  trim1  1k
 Rtrim2   tdrv2  trim2  1k
 Rtrim3   tdrv3  trim3  1k
 
-Xdut vin 0 vddd vref vout bias_en amp_en gate_en trim0 trim1 trim2 trim3 lirreg
+Xdut vin 0 vddd vref vout bias_en amp_en gate_en trim0 trim1 trim2 trim3 pgood lirreg
+Cpgood   pgood  0      5f
 Rload    vout   0      {1.2/iload}
 Cout     vout   nesr   1u
 Resr     nesr   0      20m

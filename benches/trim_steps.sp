@@ -19,7 +19,7 @@ Rbit1    bit1   trim1  1k
 Rbit2    bit2   trim2  1k
 Rbit3    bit3   trim3  1k
 
-Xdiv     vout vfb 0 trim0 trim1 trim2 trim3  lirreg_divider
+Xdiv     vout vfb 0 trim0 trim1 trim2 trim3 taph tapl  lirreg_divider
 
 * ---- next stage: the amplifier's input device ---------------------------------
 XMin     nd     vfb    nt     nt     sg13_hv_pmos w=80u l=1u ng=8

@@ -9,7 +9,7 @@ source [file join [file dirname [file normalize [info script]]] stress.tcl]
 # Device groups
 # ------------------------------------------------------------------------------
 
-# Nodes are named in the block that holds them (sw, bias, amp, adp) or in the
+# Nodes are named in the block that holds them (sw, bias, amp, adp, pg) or in the
 # core. A device gated by an enable line is listed under enables and again
 # under its own circuit. The keeper's 14 inner devices lie in series between
 # XBK1 and XBK16 and are not recorded.
@@ -71,8 +71,7 @@ set devices {
     enables        xbias.XMDN     bias.nd        boff           0
     enables        xbias.XMDS     bias.su        boff           0
     enables        xbias.XMSW     bias.su        boff           bias.sup
-    enables        xbias.XMGH     bias.bgn       bon            vin
-    enables        xbias.XMGE     bias.ngf       bon            0
+    enables        xbias.XMGR     bias.bgc       boff           0
     enables        xamp.XMDT      itail          aon            vin
     enables        xamp.XMDC      isink          aoff           0
     enables        xamp.XMDV      amp.vcn        aoff           0
@@ -82,15 +81,14 @@ set devices {
     enables        xadp.XMXC      iceil          aoff           0
     enables        xadp.XMXF      adp.nf         aoff           0
 
-    bias_good      xbias.XMPG     bias.vbg       bias.x         vin
-    bias_good      xbias.XMGL     bias.bgn       bias.x         vin
-    bias_good      xbias.XMGN     bias.bgn       bias.vbg       bias.ng
-    bias_good      xbias.XMGS     bias.ng        bias.nd        0
-    bias_good      xbias.XMGH     bias.bgn       bon            vin
-    bias_good      xbias.XMGIP    bgood          bias.bgn       vin
-    bias_good      xbias.XMGIN    bgood          bias.bgn       0
-    bias_good      xbias.XMGF     bias.bgn       bgood          bias.ngf
-    bias_good      xbias.XMGE     bias.ngf       bon            0
+    bias_good      xbias.XMGN     bias.pbg       bias.nd        0
+    bias_good      xbias.XMGD     bias.pbg       bias.pbg       vin
+    bias_good      xbias.XMGC     bias.bgc       bias.pbg       vin
+    bias_good      xbias.XMGR     bias.bgc       boff           0
+    bias_good      xbias.XMGIP    bias.bgn       bias.bgc       vin
+    bias_good      xbias.XMGIN    bias.bgn       bias.bgc       0
+    bias_good      xbias.XMGOP    bgood          bias.bgn       vin
+    bias_good      xbias.XMGON    bgood          bias.bgn       0
 
     startup        xbias.XMSP     bias.sup       0              vin
     startup        xbias.XMSW     bias.su        boff           bias.sup
@@ -98,12 +96,31 @@ set devices {
     startup        xbias.XMSN     bias.su        bias.nd        0
     startup        xbias.XMSU     bias.x         bias.su        0
     startup        xbias.XMDS     bias.su        boff           0
+
+    power_good     xbias.XMOP     ipg            bias.nd        0
+    power_good     xpg.XPD        ipg            ipg            vin
+    power_good     xpg.XPT        pg.tl          ipg            vin
+    power_good     xpg.XPS        pg.n2          ipg            vin
+    power_good     xpg.XP1        pg.n1          pg.cin         pg.tl
+    power_good     xpg.XP2        pg.d           vref           pg.tl
+    power_good     xpg.XN2        pg.d           pg.d           0
+    power_good     xpg.XN1        pg.n1          pg.d           0
+    power_good     xpg.XN5        pg.n2          pg.n1          0
+    power_good     xpg.XGP0       pg.gs          0              vin
+    power_good     xpg.XGP1       pg.gb          0              pg.gs
+    power_good     xpg.XGN1       pg.gb          pg.n2          0
+    power_good     xpg.XGP2       pg.g           pg.gb          vin
+    power_good     xpg.XGN2       pg.g           pg.gb          0
+    power_good     xpg.XSL        tapl           pg.gb          pg.cin
+    power_good     xpg.XSH        taph           pg.g           pg.cin
+    power_good     xpg.XDA        pg.pgb         pg.g           pg.ns
+    power_good     xpg.XDB        pg.ns          bgood          0
 }
 
 # Nodes of the VDDD domain: the input inverters' outputs, which drive the
 # shifters' pull-downs, the discharge and the keepers' gates.
 set vddd_nodes {
-    vddd
+    vddd           pg.pgb
     sw.bias_inb    sw.bias_ind
     sw.amp_inb     sw.amp_ind
     sw.gate_inb    sw.gate_ind
@@ -111,7 +128,7 @@ set vddd_nodes {
 
 # Vector of a table node in the wake-up and power-down benches (Xdut).
 proc vector_name {node} {
-    set scopes {sw xsw bias xbias amp xamp adp xadp}
+    set scopes {sw xsw bias xbias amp xamp adp xadp pg xpg}
     if {[regexp {^(\w+)\.(\w+)$} $node -> scope name]} {
         if {![dict exists $scopes $scope]} {
             return -code error "node $node: no block $scope"
@@ -119,7 +136,7 @@ proc vector_name {node} {
         return "v(xdut.xcore.[dict get $scopes $scope].$name)"
     }
     switch -- $node {
-        vin - vddd - vout { return "v($node)" }
+        vin - vddd - vout - vref { return "v($node)" }
         gate              { return "v(xdut.gate)" }
         default           { return "v(xdut.xcore.$node)" }
     }

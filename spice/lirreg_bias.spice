@@ -5,7 +5,7 @@
 * current-limit reference hold within the resistor's +-10% over corners instead
 * of following mobility as a constant-gm core would in the cold.
 
-.subckt lirreg_bias VIN VSS VREF BON BOFF ITAIL ISINK IBUF ICEIL ILIM ILG BGOOD
+.subckt lirreg_bias VIN VSS VREF BON BOFF ITAIL ISINK IBUF ICEIL ILIM ILG BGOOD IPG
 
 * ---- core: VREF across 300 k, I0 = 2 uA ---------------------------------------
 XMN1   X     G1    VR    VSS   sg13_hv_nmos w=4u  l=1u  ng=1    $ follower of the V-to-I loop
@@ -43,26 +43,26 @@ XMOC   ICEIL X     VIN   VIN   sg13_hv_pmos w=2u  l=2u  ng=1    $ sources 1 uA, 
 XMOG   ILG   X     VIN   VIN   sg13_hv_pmos w=4u  l=2u  ng=1    $ sources 2 uA, limit level shift
 
 * ---- bias good ----------------------------------------------------------------
-XMPG   VBG   X     VIN   VIN   sg13_hv_pmos w=2u  l=2u  ng=1    $ 1 uA copy
-XRBG   VBG   VSS   VSS         rhigh w=1u  l=600u             $ 800 k, 0.8 V when running
-XMGL   BGN   X     VIN   VIN   sg13_hv_pmos w=1u  l=8u  ng=1    $ 0.125 uA load
-XMGN   BGN   VBG   NG    VSS   sg13_hv_nmos w=1u  l=1u  ng=1
+* BGC charges only on a copy of the NMOS side's current, so a discharged node
+* means not good at every order of VIN and enable. With VIN arriving after the
+* enables, BOFF never resets anything, and the old flag, preset only while
+* BON was low, came up true before the core ran.
+XMGN   PBG   ND    VSS   VSS   sg13_hv_nmos w=1u  l=4u  ng=1    $ 0.5 uA, a quarter of XMND
+XMGD   PBG   PBG   VIN   VIN   sg13_hv_pmos w=1u  l=2u  ng=1
+* BGC only charges while enabled, so it holds at VIN once good. Two inverters
+* turn its 0.5 V/us ramp into an edge of a few ns. A regenerative snap from
+* BGN back onto BGC stopped transients at the trip point ("timestep too small"
+* at VIN), as the old flag's did (doc/failures/bias-good-edge.md).
+XMGC   BGC   PBG   VIN   VIN   sg13_hv_pmos w=1u  l=2u  ng=1    $ 0.5 uA into 1 pF, 3 to 4 us to the trip point
+XCBG   BGC   VSS   cap_cmim    w=26u l=26u                    $ 1 pF
+XMGR   BGC   BOFF  VSS   VSS   sg13_hv_nmos w=1u  l=0.5u ng=1   $ resets while off
+XMGIP  BGN   BGC   VIN   VIN   sg13_hv_pmos w=1u  l=2u  ng=1    $ long, for the crossbar current of the slow ramp
+XMGIN  BGN   BGC   VSS   VSS   sg13_hv_nmos w=1u  l=2u  ng=1
+XMGOP  BGOOD BGN   VIN   VIN   sg13_hv_pmos w=1u  l=0.5u ng=1
+XMGON  BGOOD BGN   VSS   VSS   sg13_hv_nmos w=1u  l=0.5u ng=1
 
-* The start-up kick lifts VBG within tens of ns, long before the floors settle.
-* A quarter of the NMOS diode current discharges 1 pF on BGN, so bias good
-* follows the settled core by several us instead.
-XMGS   NG    ND    VSS   VSS   sg13_hv_nmos w=1u  l=4u  ng=1    $ 0.5 uA, a quarter of XMND
-XCBG   BGN   VSS   cap_cmim    w=26u l=26u                    $ 1 pF
-XMGH   BGN   BON   VIN   VIN   sg13_hv_pmos w=1u  l=0.5u ng=1   $ holds BGOOD low when off
-XMGIP  BGOOD BGN   VIN   VIN   sg13_hv_pmos w=1u  l=0.5u ng=1
-XMGIN  BGOOD BGN   VSS   VSS   sg13_hv_nmos w=1u  l=0.5u ng=1
-* Hysteresis: once BGOOD starts to rise it pulls BGN down, so the slow ramp
-* on the 1 pF ends in a sharp edge and the clamp release never sits at mid-rail
-* (a slow edge there stopped the trim bench's transient, note
-* doc/failures/bias-good-edge.md). XMGE opens the feedback at power-down, so
-* XMGH resets BGN.
-XMGF   BGN   BGOOD NGF   VSS   sg13_hv_nmos w=1u  l=1u  ng=1    $ feedback, far stronger than the 0.125 uA load
-XMGE   NGF   BON   VSS   VSS   sg13_hv_nmos w=1u  l=1u  ng=1    $ on only while the bias is on
+* ---- power-good comparator bias ------------------------------------------------
+XMOP   IPG   ND    VSS   VSS   sg13_hv_nmos w=1u  l=8u  ng=1    $ sinks 0.25 uA
 
 * ---- power-down ---------------------------------------------------------------
 XMDX   X     BON   VIN   VIN   sg13_hv_pmos w=1u  l=0.5u ng=1

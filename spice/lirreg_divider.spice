@@ -5,10 +5,16 @@
 * has its full Vgs. A closed switch takes its segment out, so a higher code
 * gives a higher output (3.3 to 3.9 mV a code at typical).
 
-.subckt lirreg_divider VOUT VFB VSS TRIM0 TRIM1 TRIM2 TRIM3
+.subckt lirreg_divider VOUT VFB VSS TRIM0 TRIM1 TRIM2 TRIM3 TAPH TAPL
 
 * ---- upper half and its feed-forward capacitor ------------------------------
-XRT    VOUT  VFB   VSS         rhigh w=1u  l=176u
+* The power-good taps take the bottom 13.8 of the upper half's 183.3 squares,
+* 4.17 % and 7.53 % of the lower half at code 8, so the comparator trips at
+* 96 % of the target rising and 93 % falling at every code. The top segment
+* is 0.2 um short for the two extra pairs of heads.
+XRT    VOUT  TAPH  VSS         rhigh w=1u  l=162.57u
+XRPH   TAPH  TAPL  VSS         rhigh w=1u  l=5.9u               $ hysteresis, 96 to 93 %
+XRPL   TAPL  VFB   VSS         rhigh w=1u  l=7.31u              $ rising threshold, 96 %
 XCF    VOUT  VFB   cap_cmim    w=13u l=13u                    $ R_top C_ff = R_bot C_in
 
 * ---- lower half ---------------------------------------------------------------

@@ -276,6 +276,7 @@ proc table_problems {text} {
         xsw   {lirreg_switches sw}   xbias {lirreg_bias bias}
         xpass {lirreg_pass pass}     xamp  {lirreg_erroramp amp}
         xbuf  {lirreg_buffer buf}    xadp  {lirreg_adaptive adp}
+        xpg   {lirreg_pgood pg}
     }
     set problems {}
     dict for {group rows} [stress::devices $text] {
@@ -295,7 +296,7 @@ proc table_problems {text} {
 test table-1.1 {every row of the table is its schematic's device} -body {
     list [llength [regexp -all -line -inline {^\s*[a-z_]+\s+x[a-z]+\.X} $post::devices]] \
         [table_problems $post::devices]
-} -result {74 {}}
+} -result {90 {}}
 
 test table-1.2 {a row with its source and drain swapped is caught} -body {
     table_problems "startup xbias.XMSW bias.sup boff bias.su\nstartup xbias.XMGX 0 0 0"
@@ -321,14 +322,14 @@ test post-1.2 {every group prints its five figures} -body {
     bench_file $folder 0 v(vout) {0 0 0 0 0 0 0}
     set output [post $folder]
     set count 0
-    foreach group {pass clamps release shifter_bias shifter_amp shifter_gate enables bias_good startup} {
+    foreach group {pass clamps release shifter_bias shifter_amp shifter_gate enables bias_good startup power_good} {
         foreach suffix {gs_v gd_v ds_v beyond_v beyond_ns} {
             figure $output stress_${group}_${suffix}
             incr count
         }
     }
     list $count [llength [regexp -all -line -inline {^stress_\w+ = } $output]]
-} -result {45 45}
+} -result {50 50}
 
 test post-2.1 {a missing stress.dat fails} -body {
     file mkdir [file join $scratch empty]

@@ -1,0 +1,58 @@
+* ------------------------------------------------------------------------------
+* lirreg_pgood.spice  --  power-good comparator on the output
+* ------------------------------------------------------------------------------
+* The comparator watches the divider's taps against VREF, so its thresholds are
+* ratios of the regulation point and follow the trim code. Every current that
+* can make the output good comes from IPG, the running core's 0.25 uA, and a
+* resistor pulls the good node low without it, so a collapsed bias or a VIN
+* below the comparator's own headroom reads not good.
+
+.subckt lirreg_pgood VIN VSS VDDD VREF TAPH TAPL IPG BGOOD PGOOD
+
+* ---- bias from the core -------------------------------------------------------
+XPD    IPG   IPG   VIN   VIN   sg13_hv_pmos w=1u  l=2u  ng=1    $ 0.25 uA diode
+XPT    TL    IPG   VIN   VIN   sg13_hv_pmos w=1u  l=2u  ng=1    $ tail, 0.25 uA
+XPS    N2    IPG   VIN   VIN   sg13_hv_pmos w=2u  l=2u  ng=1    $ good drive, 0.5 uA
+
+* ---- input stage --------------------------------------------------------------
+* PMOS pair, because VREF sits below an NMOS pair's input range. 16 um2 a
+* device holds the offset near 2 mV, a third of a percent of the threshold.
+XP1    N1    CIN   TL    VIN   sg13_hv_pmos w=8u  l=4u  ng=1
+XP2    D     VREF  TL    VIN   sg13_hv_pmos w=8u  l=4u  ng=1
+XN2    D     D     VSS   VSS   sg13_hv_nmos w=2u  l=8u  ng=1
+XN1    N1    D     VSS   VSS   sg13_hv_nmos w=2u  l=8u  ng=1
+
+* ---- good node ----------------------------------------------------------------
+* XN5 matches the mirror, so the pair trips balanced. Good holds N2 near 1.5 V.
+XN5    N2    N1    VSS   VSS   sg13_hv_nmos w=0.5u l=2u ng=1
+XRPD   N2    VSS   VSS         rhigh w=0.5u l=1000u           $ 3 M, N2 low without IPG
+
+* ---- logic in the VIN domain --------------------------------------------------
+* The good node swings only to about 1.5 V, so it pulls GB down against an
+* always-on pull-up, which needs no bias and holds GB high, not good, with the
+* core off. An inverter there drew 2 uA of crossbar current while good.
+XGP1   GB    VSS   GS    VIN   sg13_hv_pmos w=0.3u l=40u ng=1   $ 80 l, 0.1 to 0.3 uA
+XGP0   GS    VSS   VIN   VIN   sg13_hv_pmos w=0.3u l=40u ng=1
+XGN1   GB    N2    VSS   VSS   sg13_hv_nmos w=1u  l=1u  ng=1
+XGP2   G     GB    VIN   VIN   sg13_hv_pmos w=1u  l=0.5u ng=1
+XGN2   G     GB    VSS   VSS   sg13_hv_nmos w=1u  l=0.5u ng=1
+
+* ---- hysteresis ---------------------------------------------------------------
+* Once good, the input moves to the upper tap, so the output must fall from
+* 96 % to 93 % of its target before the comparator flips back.
+XSL    TAPL  GB    CIN   VSS   sg13_hv_nmos w=1u  l=0.5u ng=1
+XSH    TAPH  G     CIN   VSS   sg13_hv_nmos w=1u  l=0.5u ng=1
+
+* ---- shift down to VDDD ---------------------------------------------------------
+* The stack needs both the comparator and bias good. The pull-up only has to
+* beat leakage, and costs about 0.1 uA from VDDD while good.
+XDA    PGB   G     NS    VSS   sg13_hv_nmos w=1u  l=0.5u ng=1
+XDB    NS    BGOOD VSS   VSS   sg13_hv_nmos w=1u  l=0.5u ng=1
+XDP    PGB   VSS   VDDD  VDDD  sg13_lv_pmos w=0.15u l=20u ng=1
+XOP    PGOOD PGB   VDDD  VDDD  sg13_lv_pmos w=1u  l=0.13u ng=1
+XON    PGOOD PGB   VSS   VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* ---- wire loads ---------------------------------------------------------------
+CW1    CIN   VSS   10f
+CW2    PGB   VSS   5f
+.ends lirreg_pgood
