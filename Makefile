@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/lirreg.toml
 DEMO    := build/demo
 
-.PHONY: all build layout demo test signoff crossings extracted clean
+.PHONY: all build layout demo test signoff crossings open-loop extracted clean
 
 all: build
 
@@ -53,6 +53,10 @@ signoff: build
 # ---- block benches at the crossings, outside CI --------------------------------
 crossings: build
 	tclsh scripts/crossings.tcl
+
+# ---- cases that open the loop, over mismatch, outside CI ------------------------
+open-loop: build
+	tclsh scripts/open_loop.tcl
 
 # ---- every row on the schematic, beside the last whole sign-off -----------------
 # Run after `make signoff`, whose build/signoff/lirreg/spec/table.md is the

@@ -15,9 +15,11 @@ Xdut vin 0 vddd vref vout bias_en amp_en gate_en trim0 trim1 trim2 trim3 pgood l
 Bload    vout   0      I = {iload} * min(1, max(v(vout), 0) / 0.6)
 
 * ---- with short_at set, a 0.1 Ohm short for 50 us, 1 us edges ----------------
+* vshort holds the short's conductance in siemens.
 .param short_start={short_at > 0 ? short_at : 1}
-Bshort   vout   0      I = v(vout) * pwl(time, 0, 0, {short_start}, 0, {short_start+1u}, 10,
-+                                        {short_start+51u}, 10, {short_start+52u}, 0)
+Vshort   vshort 0      PWL(0 0 {short_start} 0 {short_start+1u} 10 {short_start+51u} 10
++                          {short_start+52u} 0)
+Bshort   vout   0      I = v(vout) * v(vshort)
 
 * ---- run length ---------------------------------------------------------------
 * Ready follows power good by 33 clocks. A plain wake-up has it by 240 us at
@@ -28,12 +30,12 @@ Bshort   vout   0      I = v(vout) * pwl(time, 0, 0, {short_start}, 0, {short_st
 .param dip_end={dip_at + 2*dip_edge + dip_hold}
 .param tevent={dip_at > 0 ? dip_end : short_at > 0 ? short_at + 52u : vin_at > 0 ? vin_at : en_at}
 .param tstop={dip_at > 0 ? dip_end + 126u : short_at > 0 ? short_at + 180u : vin_rise > 100u ? vin_at + vin_rise + 70u : vin_at > 0 ? 480u : 300u}
-.param tstep={vin_rise > 100u ? 250n : (vin_at > 0 || dip_at > 0 || short_at > 0) ? 100n : 250n}
+
+* VIN arriving late in 20 us turns the HV switches on within a few ns; steps
+* under 100 ns carry the solver through it (at 250 ns it stopped near 235 us)
+.param tstep={(vin_at > 0 && vin_rise < 100u) ? 100n : 250n}
 
 .option method=gear reltol=1e-4
-* VIN arriving late in 20 us, or returning after a dip, turns the HV switches
-* on within a few ns; steps under 100 ns carry the solver through it (at 250 ns
-* it stopped near 235 us)
 .csparam dip_at={dip_at}
 .csparam tevent={tevent}
 .csparam tevent_start={dip_at > 0 ? dip_at : short_at}

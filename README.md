@@ -1,6 +1,6 @@
 # lirreg
 
-lirreg is a hard-macro linear regulator on IHP SG13G2 for a microcontroller's switchable 1.2 V core domain. It takes 2.7 to 3.6 V on VIN and delivers a trimmed 1.2 V at 0.1 to 20 mA into an off-chip 1 uF capacitor, from -40 to 105 C. A sg13_hv PMOS pass device is driven through a PMOS source follower by a folded-cascode error amplifier. A 1:1000 sense device tracks the load, and its mirrored current raises the amplifier tail, the folding sinks and the follower pull-up with load, so both non-dominant poles stay above the crossover at every load (load-tracking adaptive bias). A 4-bit trim, a wake-up sequencer in SystemVerilog and level-shifted power-down switches complete the macro.
+lirreg is a hard-macro linear regulator on IHP SG13G2 for a microcontroller's switchable 1.2 V core domain. It takes 2.7 to 3.6 V on VIN and delivers a trimmed 1.2 V at 0.1 to 20 mA into an off-chip 1 uF capacitor, from -40 to 105 C. A sg13_hv PMOS pass device is driven through a PMOS source follower by a folded-cascode error amplifier. A 1:1000 sense device tracks the load, and its mirrored current raises the amplifier tail, the folding sinks and the follower pull-up with load, so both non-dominant poles stay above the crossover at every load (load-tracking adaptive bias). A 4-bit trim, a power-good comparator on the output, a wake-up sequencer in SystemVerilog whose ready follows it, and level-shifted power-down switches complete the macro.
 
 ```
  VIN ---+-------------+--------------+---------------+------------------+
@@ -13,11 +13,28 @@ VREF>| bias |-->| erroramp  |-->| buffer  |-->| pass  1000  |--+------- VOUT --+
         |         |  |   +-- sinks --+-- adaptive <------------+
         |         |  +------- AO floor (current limit)         |
         |         +----------- VFB <--- divider, TRIM[3:0] <---+
-        | bias good
+        | bias good              +----- taps
+        |                        v
+        +-------------> pgood comparator, VREF --> PGOOD (VDDD)
    switches: level shifters VDDD to VIN, pass-gate and AO clamps, enables, output discharge
-        ^
-   sequencer (VDDD, 1 MHz): BIAS_EN, AMP_EN, GATE_EN, READY
+        ^                                            |
+   sequencer (VDDD, 1 MHz): BIAS_EN, AMP_EN, GATE_EN, READY <-- power_good
 ```
+
+The macro's ports are listed in the following table, in the order of the subcircuit lirreg (spice/lirreg.spice).
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VIN | supply | 2.7 to 3.6 V | input supply |
+| VSS | ground | 0 V | ground and substrate |
+| VDDD | supply | 1.08 to 1.32 V | always-on logic supply of the level shifters, trim switches, discharge and PGOOD |
+| VREF | input | 0.6 V | reference |
+| VOUT | output | 1.2 V | regulated output, to the off-chip capacitor |
+| BIAS_EN, AMP_EN, GATE_EN | input | VDDD | enables from the sequencer |
+| TRIM0 to TRIM3 | input | VDDD | trim code, static, TRIM3 the most significant |
+| PGOOD | output | VDDD | high while VOUT is above its threshold (96 % of the target rising, 93 % falling), and low whenever VIN, the bias or the comparator is not yet valid |
+
+The sequencer lirreg_sequencer (rtl/lirreg_sequencer.sv) has inputs clk (1 MHz), rst_n, en and power_good (PGOOD, through two flops), and outputs bias_en, amp_en, gate_en and ready. Ready rises once power_good has held for 32 clocks after gate_en, restarts its count whenever power_good falls, and falls by the second clock edge after power_good does.
 
 ## Results
 
@@ -113,6 +130,7 @@ The following table lists where each part lives.
 | spice/ | one hand-written subcircuit per block, and lirreg.spice, which wires them |
 | layout/ | one Magic script per drawn block (error amplifier, buffer, adaptive mirror), run by `make layout` into build/layout/ |
 | crossings/ | configuration of `make crossings`, outside CI |
+| openloop/ | configuration of `make open-loop`, outside CI: the cases that open the regulator's loop, over mismatch, and the 1 ms VIN ramp |
 | rtl/ | lirreg_sequencer.sv |
 | flow/ | settings and constraints of the sequencer's stock OpenROAD flow |
 | benches/ | ngspice benches run by the sign-off, and the sequencer's reset test in Icarus |

@@ -21,6 +21,7 @@ The regulator's pins are listed in the following table.
 | AMP_EN | input | VDDD | amplifier, buffer and adaptive bias on, from the sequencer |
 | GATE_EN | input | VDDD | pass-gate clamp released and discharge off, from the sequencer |
 | TRIM[3:0] | input | VDDD | output trim code, static |
+| PGOOD | output | VDDD | power good: high while VOUT is above its threshold, low whenever VIN, the bias or the comparator is not yet valid, and at power-down |
 
 The sequencer (rtl/lirreg_sequencer.sv) runs on VDDD in the core's standard cells, and its pins are listed in the following table.
 
@@ -29,8 +30,9 @@ The sequencer (rtl/lirreg_sequencer.sv) runs on VDDD in the core's standard cell
 | clk | input | 1 MHz clock |
 | rst_n | input | asynchronous reset, active low |
 | en | input | regulator enable, synchronised by two flops |
+| power_good | input | PGOOD, synchronised by two flops |
 | bias_en, amp_en, gate_en | output | enables to the regulator |
-| ready | output | high once the wake-up count has run out |
+| ready | output | high once power_good has held for 32 clocks after gate_en, low within two clocks of its fall |
 
 ## 3 Operating conditions
 
@@ -45,7 +47,7 @@ The conditions under which the figures of section 4 hold are given in the follow
 | Capacitor ESR | | 20 | | mOhm |
 | Junction temperature | -40 | | 105 | C |
 
-VIN must be present before en is asserted. Ready follows a fixed count and cannot see VIN, so a late VIN would give a ready with the output still low. The output stays bounded in that case (section 5.3), but the core must not be released on ready alone.
+VIN and en may come in either order, and VIN may ramp slowly or dip. Ready follows the power-good comparator on the output (section 5.6), so it rises only once the output is within 2 % of its final value, and it falls when the output drops below the falling threshold.
 
 Many sg13_hv gates hold the full VIN across their oxide. These devices are rated for a gate-source voltage of 3.3 V at a length of 0.5 um or more (IHP SG13G2 process specification, section 2.5), so at the top of the VIN range they see 0.3 V above their rating while the regulator is on or off, and their lifetime there must be taken from the kit's reliability rules. No node may go further than that: every group is held within 0.3 V beyond the rails it switches between (VIN or VDDD above, VSS below), below a junction's turn-on, so that no transient forward-biases a drain or adds more than 0.3 V to an oxide.
 
@@ -144,9 +146,9 @@ The sequencer synchronises en with two flops and then steps through the enables 
 | bias on | bias_en | 2 (synchroniser) | about 2.5 us |
 | amplifier on | amp_en | 16 | about 18.5 us |
 | gate released | gate_en | 8 | about 26.5 us |
-| ready | ready | 256 | about 282.5 us |
+| ready | ready | 32 of power_good held, after its two flops | set by the output, section 5.6 |
 
-The pass-gate clamp is released only once the bias reports good in the VIN domain. The output then rises at the current limit less the load. en low or rst_n low drops ready and gate_en at once, and amp_en and bias_en follow.
+The pass-gate clamp is released only once the bias reports good in the VIN domain, which only the running core's current can raise, whatever the order of VIN and en. The output then rises at the current limit less the load. en low or rst_n low drops ready and gate_en at once, and amp_en and bias_en follow.
 
 ### 5.2 Trim
 

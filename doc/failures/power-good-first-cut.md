@@ -1,0 +1,19 @@
+# Power-good comparator, first cut
+
+The first cut of lirreg_pgood was run in its own bench (`signoff sim signoff/lirreg.toml pgood --corner C`), which forces the output through the thresholds at 0.625 mV/us.
+
+## Crossbar current
+
+The good node N2 swings only to about 1.5 V (0.5 uA into the 3 M fail-safe resistor), and an ordinary inverter after it kept its PMOS on while good. The comparator drew 3.44 uA from VIN at tt against the 1.5 uA intended. The inverter's PMOS is now an always-on pull-up of two 0.3 / 40 um devices in series, which needs no bias and holds GB high (not good) with the core off, and the bias branches were halved to 0.25 uA. The comparator now draws 1.09 to 1.47 uA over the three corners.
+
+## Delay read as hysteresis
+
+With the mirror and XN5 at 2 / 8 um, the rising threshold read 96.6 % and the falling one 92.6 %, each about 0.5 % outside its design value. Near the trip point a few nA of differential current charged the 40 fF of the first stage's output, so the comparator tripped about 10 us late on the slow ramp. XN5 is now 0.5 / 2 um, which the first stage's gain makes free of offset, and the rise read 96.1 % and the fall 92.8 %.
+
+## Offset
+
+With a 4 / 4 um input pair and a 1 / 4 um mirror, ten mismatch samples at slow_cold put the rising threshold between 94.77 and 97.16 %, too close to the 94 % bound. An 8 / 4 um pair and a 2 / 8 um mirror gave 95.65 to 96.77 %.
+
+## Bench start
+
+With the output forced to 1.0 V from the start and the discharge on, the operating point at slow_cold failed (gmin and source stepping). The forced output now starts at 0 V and ramps to 1.0 V once the bias runs. With GATE_EN raised to turn the discharge off, one sample stopped at the clamp release, where the pass gate and the amplifier output had no driver in this bench, so GATE_EN stays low and the forcing source carries the discharge's 1 mA.
