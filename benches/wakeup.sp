@@ -23,17 +23,20 @@ Bshort   vout   0      I = v(vout) * v(vshort)
 
 * ---- run length ---------------------------------------------------------------
 * Ready follows power good by 33 clocks. A plain wake-up has it by 240 us at
-* slow_cold, 20 mA, VIN 200 us late by 432 us, and a dip or a short about
-* 90 us after its end. Each run ends 40 us or more after that, with the
-* final-value window in its last 10 us. A 1 ms VIN ramp ends 70 us after VIN
-* is up. The event is the enable, VIN's arrival or the end of the dip or short.
+* slow_cold and 20 mA, 173 us at 10 mA and 130 us at 0.1 mA, VIN 200 us late
+* by 432 us, and a dip or a short about 65 us after its end. Each run ends
+* 35 us or more after that, with the final-value window in its last 10 us. A
+* 1 ms VIN ramp ends 70 us after VIN is up. The event is the enable, VIN's
+* arrival or the end of the dip or short.
 .param dip_end={dip_at + 2*dip_edge + dip_hold}
 .param tevent={dip_at > 0 ? dip_end : short_at > 0 ? short_at + 52u : vin_at > 0 ? vin_at : en_at}
-.param tstop={dip_at > 0 ? dip_end + 126u : short_at > 0 ? short_at + 180u : vin_rise > 100u ? vin_at + vin_rise + 70u : vin_at > 0 ? 480u : 300u}
+.param twake={iload > 15m ? 300u : iload > 2m ? 240u : 200u}
+.param tstop={dip_at > 0 ? dip_end + 100u : short_at > 0 ? short_at + 180u : vin_rise > 100u ? vin_at + vin_rise + 70u : vin_at > 0 ? 480u : twake}
 
 * VIN arriving late in 20 us turns the HV switches on within a few ns; steps
-* under 100 ns carry the solver through it (at 250 ns it stopped near 235 us)
-.param tstep={(vin_at > 0 && vin_rise < 100u) ? 100n : 250n}
+* under 100 ns carry the solver through it (at 250 ns it stopped near 235 us).
+* The fast dip and the short keep the same steps, with which they were proven.
+.param tstep={((vin_at > 0 && vin_rise < 100u) || (dip_at > 0 && dip_edge < 100u) || short_at > 0) ? 100n : 250n}
 
 .option method=gear reltol=1e-4
 .csparam dip_at={dip_at}
