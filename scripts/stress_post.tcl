@@ -72,6 +72,8 @@ set devices {
     enables        xbias.XMDS     bias.su        boff           0
     enables        xbias.XMSW     bias.su        boff           bias.sup
     enables        xbias.XMGR     bias.bgc       boff           0
+    enables        xbias.XMDP     bias.pbg       bon            vin
+    enables        xbias.XMDI     ipg            bon            vin
     enables        xamp.XMDT      itail          aon            vin
     enables        xamp.XMDC      isink          aoff           0
     enables        xamp.XMDV      amp.vcn        aoff           0
@@ -85,6 +87,7 @@ set devices {
     bias_good      xbias.XMGD     bias.pbg       bias.pbg       vin
     bias_good      xbias.XMGC     bias.bgc       bias.pbg       vin
     bias_good      xbias.XMGR     bias.bgc       boff           0
+    bias_good      xbias.XMDP     bias.pbg       bon            vin
     bias_good      xbias.XMGIP    bias.bgn       bias.bgc       vin
     bias_good      xbias.XMGIN    bias.bgn       bias.bgc       0
     bias_good      xbias.XMGOP    bgood          bias.bgn       vin
@@ -98,6 +101,7 @@ set devices {
     startup        xbias.XMDS     bias.su        boff           0
 
     power_good     xbias.XMOP     ipg            bias.nd        0
+    power_good     xbias.XMDI     ipg            bon            vin
     power_good     xpg.XPD        ipg            ipg            vin
     power_good     xpg.XPT        pg.tl          ipg            vin
     power_good     xpg.XPS        pg.n2          ipg            vin

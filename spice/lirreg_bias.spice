@@ -66,6 +66,11 @@ XMOP   IPG   ND    VSS   VSS   sg13_hv_nmos w=1u  l=8u  ng=1    $ sinks 0.25 uA
 
 * ---- power-down ---------------------------------------------------------------
 XMDX   X     BON   VIN   VIN   sg13_hv_pmos w=1u  l=0.5u ng=1
+* The bias-good and power-good diodes carry no current while off, and at -40 C
+* leakage alone left their nodes so loosely held that the operating point with
+* the enables low failed at slow_cold. These hold them at VIN.
+XMDP   PBG   BON   VIN   VIN   sg13_hv_pmos w=1u  l=0.5u ng=1
+XMDI   IPG   BON   VIN   VIN   sg13_hv_pmos w=1u  l=0.5u ng=1
 XMDG   G1    BOFF  VSS   VSS   sg13_hv_nmos w=1u  l=0.5u ng=1
 XMDN   ND    BOFF  VSS   VSS   sg13_hv_nmos w=1u  l=0.5u ng=1
 XMDS   SU    BOFF  VSS   VSS   sg13_hv_nmos w=1u  l=0.5u ng=1
