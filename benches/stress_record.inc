@@ -30,12 +30,12 @@ set stress_nodes = ( v(vin) v(vddd) v(vout) v(xdut.gate) v(xdut.xcore.sense) v(x
 * bias core, start-up and bias good
 + v(xdut.xcore.xbias.x) v(xdut.xcore.xbias.g1) v(xdut.xcore.xbias.nd)
 + v(xdut.xcore.xbias.su) v(xdut.xcore.xbias.sup)
-+ v(xdut.xcore.xbias.pbg) v(xdut.xcore.xbias.bgc) v(xdut.xcore.xbias.bgn)
++ v(xdut.xcore.xbias.vbg) v(xdut.xcore.xbias.bgn) v(xdut.xcore.xbias.ng) v(xdut.xcore.xbias.ngf)
 
 * power-good comparator
 + v(vref) v(xdut.xcore.ipg) v(xdut.xcore.taph) v(xdut.xcore.tapl)
 + v(xdut.xcore.xpg.tl) v(xdut.xcore.xpg.cin) v(xdut.xcore.xpg.n1) v(xdut.xcore.xpg.d)
-+ v(xdut.xcore.xpg.n2) v(xdut.xcore.xpg.gs) v(xdut.xcore.xpg.gb) v(xdut.xcore.xpg.g)
++ v(xdut.xcore.xpg.n2) v(xdut.xcore.xpg.gb) v(xdut.xcore.xpg.g)
 + v(xdut.xcore.xpg.pgb) v(xdut.xcore.xpg.ns) )
 
 save $stress_nodes

@@ -56,7 +56,7 @@ set source [expr {$dirty ? "the work tree on commit $commit, with uncommitted ch
 set channel [open $record w]
 puts $channel "# lirreg with its loop open
 
-Where the amplifier's own loop through the sense device and the filtered shares has a gain above one, the amplifier alone is bistable. That matters only while the regulator's loop is open or saturated, so those cases were run at slow_cold, 1 mA, where that loop is largest, over $samples mismatch samples, outside CI, together with a 1 ms VIN ramp at every corner, by `make open-loop` (scripts/open_loop.tcl on openloop/lirreg_open_loop.toml, `[join $command { }]`). This record was written by that run, started at $started UTC on $source; the sign-off command ended with status [expr {$status ? "non-zero (a row missed or a run failed)" : "zero"}]. The three drawn blocks are simulated from their extracted layout, every other block from its schematic, and the sequencer's RTL acts through d_cosim.
+Where the amplifier's own loop through the sense device and the filtered shares has a gain above one, the amplifier alone is bistable. That matters only while the regulator's loop is open or saturated, so those cases were run at slow_cold, 1 mA, where that loop is largest, over $samples mismatch samples, outside CI, together with the rows of ready against VIN arriving late, dipping and ramping, at every corner, by `make open-loop` (scripts/open_loop.tcl on openloop/lirreg_open_loop.toml, `[join $command { }]`). This record was written by that run, started at $started UTC on $source; the sign-off command ended with status [expr {$status ? "non-zero (a row missed or a run failed)" : "zero"}]. The three drawn blocks are simulated from their extracted layout, every other block from its schematic, and the sequencer's RTL acts through d_cosim.
 
 ## 1 Cases
 
@@ -68,6 +68,8 @@ The four cases are given in the following table. Each run also prints the output
 | VIN late | enable at 20 us, VIN from 0 at 220 us in 20 us | VIN's arrival |
 | VIN sag | running, VIN from 2.7 to 1.5 V in 300 us from 250 us, held 20 us, back in 300 us | VIN back at 2.7 V |
 | short | running, 0.1 Ohm on the output from 250 us for 50 us, 1 us edges | release of the short |
+| VIN late, every corner, 20 mA | enable at 20 us, VIN from 0 at 220 us in 20 us | VIN's arrival |
+| VIN dip, every corner, 10 mA | running, VIN to 1.5 V from 210 us in 2 us, held 50 us, back in 2 us | VIN back |
 | VIN ramp, every corner, 10 mA | enable at 20 us, VIN from 0 at 30 us to the corner's VIN in 1 ms | VIN's start |
 
 The sign-off command also runs the locked wake-up rows of the included limits (10 mA, every corner), which this record lists with the others.
@@ -80,7 +82,7 @@ $rows
 
 ## 3 Figures of each run
 
-Every run's figures are listed in the following table, none where the run printed no value. The run folder names the case by its parameters: vin_at for VIN late, dip_at for the sag, short_at for the short, vin_rise for the ramp.
+Every run's figures are listed in the following table, none where the run printed no value. The run folder names the case by its parameters: vin_at for VIN late, dip_at for the sag, short_at for the short, vin_rise for the ramp; a dip_at of 210u alone is the dip.
 
 | Run | Peak (V) | Settling (us) | Ready margin (us) | Ready after enable (us) | Lowest output in the case (V) | Ready after power good fell (us) |
 |---|---|---|---|---|---|---|

@@ -71,9 +71,8 @@ set devices {
     enables        xbias.XMDN     bias.nd        boff           0
     enables        xbias.XMDS     bias.su        boff           0
     enables        xbias.XMSW     bias.su        boff           bias.sup
-    enables        xbias.XMGR     bias.bgc       boff           0
-    enables        xbias.XMDP     bias.pbg       bon            vin
-    enables        xbias.XMDI     ipg            bon            vin
+    enables        xbias.XMGH     bias.bgn       bon            vin
+    enables        xbias.XMGE     bias.ngf       bon            0
     enables        xamp.XMDT      itail          aon            vin
     enables        xamp.XMDC      isink          aoff           0
     enables        xamp.XMDV      amp.vcn        aoff           0
@@ -83,15 +82,15 @@ set devices {
     enables        xadp.XMXC      iceil          aoff           0
     enables        xadp.XMXF      adp.nf         aoff           0
 
-    bias_good      xbias.XMGN     bias.pbg       bias.nd        0
-    bias_good      xbias.XMGD     bias.pbg       bias.pbg       vin
-    bias_good      xbias.XMGC     bias.bgc       bias.pbg       vin
-    bias_good      xbias.XMGR     bias.bgc       boff           0
-    bias_good      xbias.XMDP     bias.pbg       bon            vin
-    bias_good      xbias.XMGIP    bias.bgn       bias.bgc       vin
-    bias_good      xbias.XMGIN    bias.bgn       bias.bgc       0
-    bias_good      xbias.XMGOP    bgood          bias.bgn       vin
-    bias_good      xbias.XMGON    bgood          bias.bgn       0
+    bias_good      xbias.XMPG     bias.vbg       bias.x         vin
+    bias_good      xbias.XMGL     bias.bgn       bias.x         vin
+    bias_good      xbias.XMGN     bias.bgn       bias.vbg       bias.ng
+    bias_good      xbias.XMGS     bias.ng        bias.nd        0
+    bias_good      xbias.XMGH     bias.bgn       bon            vin
+    bias_good      xbias.XMGIP    bgood          bias.bgn       vin
+    bias_good      xbias.XMGIN    bgood          bias.bgn       0
+    bias_good      xbias.XMGF     bias.bgn       bgood          bias.ngf
+    bias_good      xbias.XMGE     bias.ngf       bon            0
 
     startup        xbias.XMSP     bias.sup       0              vin
     startup        xbias.XMSW     bias.su        boff           bias.sup
@@ -101,7 +100,6 @@ set devices {
     startup        xbias.XMDS     bias.su        boff           0
 
     power_good     xbias.XMOP     ipg            bias.nd        0
-    power_good     xbias.XMDI     ipg            bon            vin
     power_good     xpg.XPD        ipg            ipg            vin
     power_good     xpg.XPT        pg.tl          ipg            vin
     power_good     xpg.XPS        pg.n2          ipg            vin
@@ -110,8 +108,7 @@ set devices {
     power_good     xpg.XN2        pg.d           pg.d           0
     power_good     xpg.XN1        pg.n1          pg.d           0
     power_good     xpg.XN5        pg.n2          pg.n1          0
-    power_good     xpg.XGP0       pg.gs          0              vin
-    power_good     xpg.XGP1       pg.gb          0              pg.gs
+    power_good     xpg.XGP1       pg.gb          0              vin
     power_good     xpg.XGN1       pg.gb          pg.n2          0
     power_good     xpg.XGP2       pg.g           pg.gb          vin
     power_good     xpg.XGN2       pg.g           pg.gb          0

@@ -43,34 +43,37 @@ XMOC   ICEIL X     VIN   VIN   sg13_hv_pmos w=2u  l=2u  ng=1    $ sources 1 uA, 
 XMOG   ILG   X     VIN   VIN   sg13_hv_pmos w=4u  l=2u  ng=1    $ sources 2 uA, limit level shift
 
 * ---- bias good ----------------------------------------------------------------
-* BGC charges only on a copy of the NMOS side's current, so a discharged node
-* means not good at every order of VIN and enable. With VIN arriving after the
-* enables, BOFF never resets anything, and the old flag, preset only while
-* BON was low, came up true before the core ran.
-XMGN   PBG   ND    VSS   VSS   sg13_hv_nmos w=1u  l=4u  ng=1    $ 0.5 uA, a quarter of XMND
-XMGD   PBG   PBG   VIN   VIN   sg13_hv_pmos w=1u  l=2u  ng=1
-* BGC only charges while enabled, so it holds at VIN once good. Two inverters
-* turn its 0.5 V/us ramp into an edge of a few ns. A regenerative snap from
-* BGN back onto BGC stopped transients at the trip point ("timestep too small"
-* at VIN), as the old flag's did (doc/failures/bias-good-edge.md).
-XMGC   BGC   PBG   VIN   VIN   sg13_hv_pmos w=1u  l=2u  ng=1    $ 0.5 uA into 1 pF, 3 to 4 us to the trip point
-XCBG   BGC   VSS   cap_cmim    w=26u l=26u                    $ 1 pF
-XMGR   BGC   BOFF  VSS   VSS   sg13_hv_nmos w=1u  l=0.5u ng=1   $ resets while off
-XMGIP  BGN   BGC   VIN   VIN   sg13_hv_pmos w=1u  l=2u  ng=1    $ long, for the crossbar current of the slow ramp
-XMGIN  BGN   BGC   VSS   VSS   sg13_hv_nmos w=1u  l=2u  ng=1
-XMGOP  BGOOD BGN   VIN   VIN   sg13_hv_pmos w=1u  l=0.5u ng=1
-XMGON  BGOOD BGN   VSS   VSS   sg13_hv_nmos w=1u  l=0.5u ng=1
+XMPG   VBG   X     VIN   VIN   sg13_hv_pmos w=2u  l=2u  ng=1    $ 1 uA copy
+XRBG   VBG   VSS   VSS         rhigh w=1u  l=600u             $ 800 k, 0.8 V when running
+XMGL   BGN   X     VIN   VIN   sg13_hv_pmos w=1u  l=8u  ng=1    $ 0.125 uA load
+XMGN   BGN   VBG   NG    VSS   sg13_hv_nmos w=1u  l=1u  ng=1
+
+* The start-up kick lifts VBG within tens of ns, long before the floors settle.
+* A quarter of the NMOS diode current discharges 1 pF on BGN, so bias good
+* follows the settled core by several us instead.
+XMGS   NG    ND    VSS   VSS   sg13_hv_nmos w=1u  l=4u  ng=1    $ 0.5 uA, a quarter of XMND
+
+* The delay capacitor returns to VIN, so BGN rides up with VIN and reads not
+* good until the core's current discharges it. Returned to VSS, it held BGN at
+* 0 V, good, when VIN arrived after the enables, since BON then rose with VIN
+* and XMGH never preset it.
+XCBG   VIN   BGN   cap_cmim    w=26u l=26u                    $ 1 pF
+XMGH   BGN   BON   VIN   VIN   sg13_hv_pmos w=1u  l=0.5u ng=1   $ holds BGOOD low when off
+XMGIP  BGOOD BGN   VIN   VIN   sg13_hv_pmos w=1u  l=0.5u ng=1
+XMGIN  BGOOD BGN   VSS   VSS   sg13_hv_nmos w=1u  l=0.5u ng=1
+* Hysteresis: once BGOOD starts to rise it pulls BGN down, so the slow ramp
+* on the 1 pF ends in a sharp edge and the clamp release never sits at mid-rail
+* (a slow edge there stopped the trim bench's transient, note
+* doc/failures/bias-good-edge.md). XMGE opens the feedback at power-down, so
+* XMGH resets BGN.
+XMGF   BGN   BGOOD NGF   VSS   sg13_hv_nmos w=1u  l=1u  ng=1    $ feedback, far stronger than the 0.125 uA load
+XMGE   NGF   BON   VSS   VSS   sg13_hv_nmos w=1u  l=1u  ng=1    $ on only while the bias is on
 
 * ---- power-good comparator bias ------------------------------------------------
 XMOP   IPG   ND    VSS   VSS   sg13_hv_nmos w=1u  l=8u  ng=1    $ sinks 0.25 uA
 
 * ---- power-down ---------------------------------------------------------------
 XMDX   X     BON   VIN   VIN   sg13_hv_pmos w=1u  l=0.5u ng=1
-* The bias-good and power-good diodes carry no current while off, and at -40 C
-* leakage alone left their nodes so loosely held that the operating point with
-* the enables low failed at slow_cold. These hold them at VIN.
-XMDP   PBG   BON   VIN   VIN   sg13_hv_pmos w=1u  l=0.5u ng=1
-XMDI   IPG   BON   VIN   VIN   sg13_hv_pmos w=1u  l=0.5u ng=1
 XMDG   G1    BOFF  VSS   VSS   sg13_hv_nmos w=1u  l=0.5u ng=1
 XMDN   ND    BOFF  VSS   VSS   sg13_hv_nmos w=1u  l=0.5u ng=1
 XMDS   SU    BOFF  VSS   VSS   sg13_hv_nmos w=1u  l=0.5u ng=1

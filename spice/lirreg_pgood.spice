@@ -25,14 +25,13 @@ XN1    N1    D     VSS   VSS   sg13_hv_nmos w=2u  l=8u  ng=1
 * ---- good node ----------------------------------------------------------------
 * XN5 matches the mirror, so the pair trips balanced. Good holds N2 near 1.5 V.
 XN5    N2    N1    VSS   VSS   sg13_hv_nmos w=0.5u l=2u ng=1
-XRPD   N2    VSS   VSS         rhigh w=0.5u l=1000u           $ 3 M, N2 low without IPG
+XRPD   N2    VSS   VSS         rhigh w=1u  l=2000u            $ 3 M, N2 low without IPG
 
 * ---- logic in the VIN domain --------------------------------------------------
 * The good node swings only to about 1.5 V, so it pulls GB down against an
 * always-on pull-up, which needs no bias and holds GB high, not good, with the
 * core off. An inverter there drew 2 uA of crossbar current while good.
-XGP1   GB    VSS   GS    VIN   sg13_hv_pmos w=0.3u l=40u ng=1   $ 80 l, 0.1 to 0.3 uA
-XGP0   GS    VSS   VIN   VIN   sg13_hv_pmos w=0.3u l=40u ng=1
+XGP1   GB    VSS   VIN   VIN   sg13_hv_pmos w=0.3u l=40u ng=1   $ 0.2 to 0.6 uA
 XGN1   GB    N2    VSS   VSS   sg13_hv_nmos w=1u  l=1u  ng=1
 XGP2   G     GB    VIN   VIN   sg13_hv_pmos w=1u  l=0.5u ng=1
 XGN2   G     GB    VSS   VSS   sg13_hv_nmos w=1u  l=0.5u ng=1

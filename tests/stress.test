@@ -296,7 +296,7 @@ proc table_problems {text} {
 test table-1.1 {every row of the table is its schematic's device} -body {
     list [llength [regexp -all -line -inline {^\s*[a-z_]+\s+x[a-z]+\.X} $post::devices]] \
         [table_problems $post::devices]
-} -result {94 {}}
+} -result {91 {}}
 
 test table-1.2 {a row with its source and drain swapped is caught} -body {
     table_problems "startup xbias.XMSW bias.sup boff bias.su\nstartup xbias.XMGX 0 0 0"

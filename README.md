@@ -130,7 +130,7 @@ The following table lists where each part lives.
 | spice/ | one hand-written subcircuit per block, and lirreg.spice, which wires them |
 | layout/ | one Magic script per drawn block (error amplifier, buffer, adaptive mirror), run by `make layout` into build/layout/ |
 | crossings/ | configuration of `make crossings`, outside CI |
-| openloop/ | configuration of `make open-loop`, outside CI: the cases that open the regulator's loop, over mismatch, and the 1 ms VIN ramp |
+| openloop/ | configuration of `make open-loop`, outside CI: the cases that open the regulator's loop, over mismatch, and ready against VIN arriving late, dipping and ramping |
 | rtl/ | lirreg_sequencer.sv |
 | flow/ | settings and constraints of the sequencer's stock OpenROAD flow |
 | benches/ | ngspice benches run by the sign-off, and the sequencer's reset test in Icarus |

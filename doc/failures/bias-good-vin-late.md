@@ -4,12 +4,12 @@ With VIN arriving 200 us after the enable (wake-up bench at slow_cold, 10 mA, VI
 
 ## Cause
 
-The flag's delay node BGN was discharged by the running core and preset high by XMGH while BON was low, so a discharged BGN meant good. With the enables already high when VIN arrived, BON rose with VIN, XMGH never conducted, and BGN started at 0 V.
+The flag's delay node BGN is discharged by the running core and preset high by XMGH while BON is low, so a discharged BGN means good. Its 1 pF delay capacitor returned to VSS. With the enables already high when VIN arrived, BON rose with VIN, XMGH never conducted, and the capacitor held BGN at 0 V.
 
 ## Fix
 
-lirreg_bias now charges a node BGC with a copy of the NMOS side's current (XMGN, XMGD, XMGC, 0.5 uA into 1 pF), so BGC rises only on current from the running core, whatever the order of VIN and the enables. XMGR holds it at 0 V while BOFF is high. Two inverters turn its ramp of about 0.5 V/us into the flag's edge.
+The delay capacitor XCBG now returns to VIN. BGN rides up with VIN on any ramp, so it reads not good until the core's current discharges it, at every order of VIN and the enables. Its dynamics are otherwise unchanged, because VIN is as quiet an AC ground as VSS, and the flag's inverter, whose source is at VIN, sees the same voltage through a dip of VIN.
 
-The first cut kept the old flag's hysteresis, a PMOS from BGN back onto BGC. At its trip point one mismatch sample of the power-good bench at slow_cold stopped with "timestep too small ... trouble with node vin" at 15.27 us, as the old flag's snap had stopped trim runs (doc/failures/bias-good-edge.md). BGC only charges while enabled and holds at VIN once good, so the feedback was removed. All ten samples then finished (`signoff sim signoff/lirreg.toml pgood --corner slow_cold --samples 10`).
+A first attempt replaced the flag by a node that only a copy of the core's current charged, reset by BOFF. It met the bias-good rows, but in the CI run of commit 9578d20 (run N) one trim run at slow_cold stopped with "timestep too small ... trouble with node vin" at its trip point, 4.7 us after BIAS_EN, as the old flag's snap once had (doc/failures/bias-good-edge.md), and its diodes, idle while off, needed pull-ups before the operating point with the enables low held at slow_cold. The present flag has passed every trim run since runs K and M, so it was kept with the one capacitor moved.
 
-The row bias_good_order now runs with VIN present and with VIN arriving 20 us after BIAS_EN. In `signoff sim signoff/lirreg.toml bias --corner C` on the work tree of commit 624f676, bias good came 1.22, 1.62 and 0.76 us after the tail floor settled within 5 % with VIN late, at tt, slow_cold and fast_hot.
+The row bias_good_order now runs with VIN present and with VIN arriving 20 us after BIAS_EN. In `signoff sim signoff/lirreg.toml bias --corner C` on the work tree with the capacitor at VIN, bias good came 5.0 to 9.4 us after the tail floor settled within 5 % over the three corners and both orders. With the capacitor back at VSS, the same bench at slow_cold with VIN late gave 0.23 us, so this bench, which holds only the bias block and the switches, shows the flag closer to the edge but not yet early. The wake-up with VIN late (make open-loop) holds ready against the output.

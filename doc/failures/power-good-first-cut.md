@@ -4,7 +4,7 @@ The first cut of lirreg_pgood was run in its own bench (`signoff sim signoff/lir
 
 ## Crossbar current
 
-The good node N2 swings only to about 1.5 V (0.5 uA into the 3 M fail-safe resistor), and an ordinary inverter after it kept its PMOS on while good. The comparator drew 3.44 uA from VIN at tt against the 1.5 uA intended. The inverter's PMOS is now an always-on pull-up of two 0.3 / 40 um devices in series, which needs no bias and holds GB high (not good) with the core off, and the bias branches were halved to 0.25 uA. The comparator now draws 1.09 to 1.47 uA over the three corners.
+The good node N2 swings only to about 1.5 V (0.5 uA into the 3 M fail-safe resistor), and an ordinary inverter after it kept its PMOS on while good. The comparator drew 3.44 uA from VIN at tt against the 1.5 uA intended. The inverter's PMOS is now an always-on pull-up, which needs no bias and holds GB high (not good) with the core off, and the bias branches were halved to 0.25 uA.
 
 ## Delay read as hysteresis
 
@@ -17,3 +17,7 @@ With a 4 / 4 um input pair and a 1 / 4 um mirror, ten mismatch samples at slow_c
 ## Bench start
 
 With the output forced to 1.0 V from the start and the discharge on, the operating point at slow_cold failed (gmin and source stepping). The forced output now starts at 0 V and ramps to 1.0 V once the bias runs. With GATE_EN raised to turn the discharge off, one sample stopped at the clamp release, where the pass gate and the amplifier output had no driver in this bench, so GATE_EN stays low and the forcing source carries the discharge's 1 mA.
+
+## Operating points lost in the CI run
+
+In the CI run of commit 9578d20 (run N) the transient operating point (optran) failed with NaN node voltages in all five loop runs at tt, in the supply-rejection run at fast_hot and in the planted fault's loop run at tt, 20 mA. Each deck, rerun by hand with one thread, failed the same way, while with ngspice's default threads single changes anywhere flipped the outcome, which is why the first hand runs pointed at several innocent devices. With one thread, the supply-rejection deck at fast_hot passed with the comparator removed, and passed with the comparator in once its always-on pull-up was one 0.3 / 40 um device instead of two in series. The fail-safe resistor was also made 1 um wide (2000 um long, the same 3 MOhm), as every other rhigh in the macro, but that change alone left the supply-rejection run at fast_hot failing under the sign-off command. The single pull-up draws up to about 0.6 uA at fast_hot.
