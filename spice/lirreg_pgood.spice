@@ -52,6 +52,17 @@ XOP    PGOOD PGB   VDDD  VDDD  sg13_lv_pmos w=1u  l=0.13u ng=1
 XON    PGOOD PGB   VSS   VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * ---- wire loads ---------------------------------------------------------------
+* The schematic has no diffusion areas, so the inner nodes had next to no
+* capacitance. NS then jumped as bias good or the comparator switched, and a
+* trim run stopped there and the comparator's own bench at its trip, each with
+* "timestep too small" at VIN (doc/failures/power-good-first-cut.md).
 CW1    CIN   VSS   10f
 CW2    PGB   VSS   5f
+CW3    NS    VSS   2f
+CW4    TL    VSS   2f
+CW5    D     VSS   2f
+CW6    N1    VSS   2f
+CW7    N2    VSS   2f
+CW8    GB    VSS   2f
+CW9    G     VSS   2f
 .ends lirreg_pgood

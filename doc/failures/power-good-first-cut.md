@@ -21,3 +21,7 @@ With the output forced to 1.0 V from the start and the discharge on, the operati
 ## Operating points lost in the CI run
 
 In the CI run of commit 9578d20 (run N) the transient operating point (optran) failed with NaN node voltages in all five loop runs at tt, in the supply-rejection run at fast_hot and in the planted fault's loop run at tt, 20 mA. Each deck, rerun by hand with one thread, failed the same way, while with ngspice's default threads single changes anywhere flipped the outcome, which is why the first hand runs pointed at several innocent devices. With one thread, the supply-rejection deck at fast_hot passed with the comparator removed, and passed with the comparator in once its always-on pull-up was one 0.3 / 40 um device instead of two in series. The fail-safe resistor was also made 1 um wide (2000 um long, the same 3 MOhm), as every other rhigh in the macro, but that change alone left the supply-rejection run at fast_hot failing under the sign-off command. The single pull-up draws up to about 0.6 uA at fast_hot.
+
+## Nodes without capacitance
+
+The next CI run, of commit c182ce1 (run O), kept every operating point, but two trim runs (tt sample 6 and slow_cold sample 4) stopped with "timestep too small ... trouble with node vin" at the bias-good snap, 7.5 and 8.5 us after BIAS_EN, and the comparator's own bench at tt stopped the same way at its rising trip. The schematic has no diffusion areas, so the comparator's inner nodes had next to no capacitance, and NS, between the two devices of the shift-down stack, jumped as bias good or the comparator switched. Rerun by hand with one thread, each of the three decks failed as in CI and finished with 2 fF of estimated wiring on NS (the trim decks) or on every inner node of the comparator (its bench). The comparator now carries 2 fF on each inner node, as the release nand of the switches does.
