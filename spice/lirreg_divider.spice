@@ -15,7 +15,7 @@
 XRT    VOUT  TAPH  VSS         rhigh w=1u  l=162.57u
 XRPH   TAPH  TAPL  VSS         rhigh w=1u  l=5.9u               $ hysteresis, 96 to 93 %
 XRPL   TAPL  VFB   VSS         rhigh w=1u  l=7.31u              $ rising threshold, 96 %
-XCF    VOUT  VFB   cap_cmim    w=13u l=13u                    $ R_top C_ff = R_bot C_in
+XCF    VOUT  VFB   cap_cmim    w=15u l=15u                    $ R_top C_ff = R_bot C_in, with the power-good input on the tap
 
 * ---- lower half ---------------------------------------------------------------
 * The upper segments are shortened from 8:4:2 so that the switch resistance

@@ -15,10 +15,13 @@ XPT    TL    IPG   VIN   VIN   sg13_hv_pmos w=1u  l=2u  ng=1    $ tail, 0.25 uA
 XPS    N2    IPG   VIN   VIN   sg13_hv_pmos w=2u  l=2u  ng=1    $ good drive, 0.5 uA
 
 * ---- input stage --------------------------------------------------------------
-* PMOS pair, because VREF sits below an NMOS pair's input range. 16 um2 a
+* PMOS pair, because VREF sits below an NMOS pair's input range. 32 um2 a
 * device holds the offset near 2 mV, a third of a percent of the threshold.
-XP1    N1    CIN   TL    VIN   sg13_hv_pmos w=8u  l=4u  ng=1
-XP2    D     VREF  TL    VIN   sg13_hv_pmos w=8u  l=4u  ng=1
+* The pair's wells sit on its tail, because with them on VIN the gate-to-well
+* capacitance carried VIN's ripple into the divider's tap and cost 3.3 dB of
+* supply rejection at 100 kHz.
+XP1    N1    CIN   TL    TL    sg13_hv_pmos w=8u  l=4u  ng=1
+XP2    D     VREF  TL    TL    sg13_hv_pmos w=8u  l=4u  ng=1
 XN2    D     D     VSS   VSS   sg13_hv_nmos w=2u  l=8u  ng=1
 XN1    N1    D     VSS   VSS   sg13_hv_nmos w=2u  l=8u  ng=1
 

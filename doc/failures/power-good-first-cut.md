@@ -25,3 +25,7 @@ In the CI run of commit 9578d20 (run N) the transient operating point (optran) f
 ## Nodes without capacitance
 
 The next CI run, of commit c182ce1 (run O), kept every operating point, but two trim runs (tt sample 6 and slow_cold sample 4) stopped with "timestep too small ... trouble with node vin" at the bias-good snap, 7.5 and 8.5 us after BIAS_EN, and the comparator's own bench at tt stopped the same way at its rising trip. The schematic has no diffusion areas, so the comparator's inner nodes had next to no capacitance, and NS, between the two devices of the shift-down stack, jumped as bias good or the comparator switched. Rerun by hand with one thread, each of the three decks failed as in CI and finished with 2 fF of estimated wiring on NS (the trim decks) or on every inner node of the comparator (its bench). The comparator now carries 2 fF on each inner node, as the release nand of the switches does.
+
+## Supply rejection and phase margin
+
+Run O also showed the comparator's cost to the loop. Supply rejection at 100 kHz and 20 mA fell from 36.15 to 32.83 dB at slow_cold, and the phase margin at slow_cold from 55.47 to 54.21 deg at 1 mA and from 51.41 to 49.41 deg at 5 mA. With the comparator's input taken off the tap the rejection returned to 35.92 dB, so VIN reached the tap through the input pair, whose wells were on VIN. The wells now sit on the pair's tail, which gave 35.87 dB. The margin was lost to the comparator's input capacitance on the tap, which unbalances the divider's compensation, so the feed-forward capacitor XCF grew from 13 to 15 um square: 52.0 deg at 5 mA and 55.6 deg at 1 mA at slow_cold, and 35.95 dB at 100 kHz (`signoff sim signoff/lirreg.toml loop|psrr --corner slow_cold` on copies of the work tree).
