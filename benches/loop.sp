@@ -35,8 +35,11 @@ set wr_vecnames
 * Gmin and source stepping stall on this circuit, so every operating point
 * comes from the transient ramp, by the trapezoidal rule: with Gear the ramp
 * lost the operating point of one slow_cold mismatch sample at 5 mA
-* (doc/failures/loop-operating-point.md).
-optran 0 0 0 100n 300u 50u
+* (doc/failures/loop-operating-point.md). Steps of at most 50 ns: at 100 ns
+* the ramp ended in NaN node voltages at slow_cold, 0.1 mA once power good was
+* in. The 200 us ramp moves the margin at slow_cold, 1 mA by 0.02 deg from a
+* 300 us one.
+optran 0 0 0 50n 200u 50u
 
 * The sweep starts at 0.1 Hz so that the amplifier's own response is on an
 * axis at its first point even where its inner loop is within a few

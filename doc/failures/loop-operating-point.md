@@ -17,3 +17,5 @@ A plain Newton try ahead of the ramp (optran 1 0 0 ...) was tried first and drop
 In the schematic run that `make extracted` made on d163110 (09:35 UTC on 2026-12-25), mismatch sample 5 at slow_cold and 5 mA again lost its operating point in the ramp, so doc/extracted.md reads "not measured" for the two mismatch loop rows on that side. The extracted side, which CI runs, finished every loop run in run J. The same sample failed on the extracted side in run I, when only the bias-good feedback device differed, so the ramp is still sensitive at this sample; it is not mended in this release.
 
 The schematic runs of `make extracted` on d4cb31e (16:43 UTC on 2026-12-25) and on 9f69d57 (17:37 UTC) lost the same kind of operating point at slow_cold, 5 mA, mismatch sample 3 (timestep too small in the ramp), so doc/extracted.md reads "not measured" for the three mismatch loop rows on that side. The extracted side finished every loop run in runs K and M.
+
+With the power-good comparator in, the CI run of 4c8efd5 (run P) lost the ramp at slow_cold, 0.1 mA, with NaN node voltages in all four sweeps, and the same deck under the sign-off command failed again. With steps of at most 50 ns it finished, at 0.1 and 1 mA. A ramp of 50 ns steps over 300 us costs about half as much again as one of 100 ns, so the ramp now runs 200 us: at slow_cold, 1 mA it gave 55.565 deg against 55.589 deg over 300 us, and at 0.1 and 5 mA 76.96 and 51.62 deg (`signoff sim signoff/lirreg.toml loop --corner slow_cold` on copies of the work tree of 4c8efd5). A retry inside the deck was tried first and dropped, because ngspice's error message from the lost ramp makes the sign-off command discard the run even when the retry finishes.
