@@ -193,14 +193,14 @@ A circuit fault is planted with the adaptive shares left out of the amplifier (t
 6 Review of the drawn core
 --------------------------
 
-The drawn core was reviewed by reading its netlists, the loop bench and its post-processing, and a fresh-clone CI run, and by single-corner runs outside CI. Its findings D1 to D13 concern how stability is read, where the extraction's margin went, what ready promises, and the gate-stress record. D1 to D3, D8, D11 and D12 are closed in this release and are given in the following table. D4 to D7, D9, D10 and D13 are open and are listed after it.
+The drawn core was reviewed by reading its netlists, the loop bench and its post-processing, and a fresh-clone CI run, and by single-corner runs outside CI. Its findings D1 to D13 concern how stability is read, where the extraction's margin went, what ready promises, and the gate-stress record. D1 to D3, D8, D11 and D12 are closed and are given in the following table. D7, D9, D10 and D13 are closed in section 7, and D4 to D6 are open and are listed after the table.
 
 The runs named here are:
 
 - run L: `signoff sim signoff/lirreg.toml loop --corner slow_cold --at iload=1m --samples 5` and the same at 3 and 5 mA, on commit eb728f6 with the new loop_post.tcl, started at 14:00 and 14:10 UTC on 2026-12-25.
 - run S: `signoff sim signoff/lirreg.toml wakeup --corner C --at iload=10m` at each corner, on commit 8f19736 (before the kick fixes) and ac01b3a (after), with the switches and bias from their schematics.
 - run K: the sign-off run inside .ci/run on a fresh clone of commit d4cb31e, started at 16:14 UTC on 2026-12-25 with an empty HOME. It ended SIGNOFF OPEN, every failing row in signoff/pending. The start-up capacitor added to the bias (D12) changed the mismatch draws, so its samples are not run L's.
-- run M: the sign-off run inside .ci/run on a fresh clone of commit 9f69d57, started at 17:08 UTC on 2026-12-25 with an empty HOME, which differs from run K's commit only in the small-step bench's operating point (design failure note Slow tail after a small load step, and a settling bound set too short). Every row gave run K's figure, except small_step_settle at 84.569 against 84.568 us. The README and the datasheet give its table.
+- run M: the sign-off run inside .ci/run on a fresh clone of commit 9f69d57, started at 17:08 UTC on 2026-12-25 with an empty HOME, which differs from run K's commit only in the small-step bench's operating point (design failure note Slow tail after a small load step, and a settling bound set too short). Every row gave run K's figure, except small_step_settle at 84.569 against 84.568 us.
 
 .. list-table::
    :header-rows: 1
@@ -247,4 +247,3 @@ The following findings of that review are open. Each is given with its failing c
 - D4: drawing the core cost the loop 13.6 deg at slow_cold, 1 mA (69.0 to 55.5 deg) and 14.3 deg at 3 mA (66.2 to 51.9 deg). Single-corner runs at 3 mA with one block extracted at a time gave 1.3 deg for the buffer and 9.0 deg for the adaptive mirror, and the loop bench lost its operating point with the amplifier alone extracted. No record yet says which nodes cost the margin.
 - D5: the merged netlists of the buffer and the adaptive mirror, and their schematics, write each ratio device as one instance, so the length part of every adaptive ratio's mismatch is overstated by up to the square root of its finger count. The mismatch rows' figures are pessimistic by that much.
 - D6: on an older commit, the loop bench's operating point failed at ss, -40 C, 3.6 V and 20 mA, and the folding cascode's Vds was 0.199 V against 0.2 V at ss, -40 C, 2.7 V with bcs passives (both in signoff/pending). Outside CI the loop bench with the amplifier alone extracted (slow_cold, 3 mA) and the wake-up at slow_cold, 10 mA, mismatch sample 1 lost their operating points.
-- D7, D9, D10 and D13: ready follows a clock count and cannot see the output, and bias good is true before the core runs when VIN arrives late. The fix is a power-good comparator on the output that ready follows, and a bias good that a discharged node holds false.
