@@ -15,7 +15,7 @@ cd $root
 set started [clock format [clock seconds] -format "%Y-%m-%d %H:%M" -gmt 1]
 set commit [string trim [exec git rev-parse --short HEAD]]
 set dirty [expr {[string trim [exec git status --porcelain --untracked-files=no]] ne ""}]
-set command [list signoff sim $config wakeup --samples $samples --out $out -j 6]
+set command [list signoff sim $config wakeup --samples $samples --out $out -j 8]
 set status [catch {exec {*}$command 2>@1} output]
 puts $output
 
