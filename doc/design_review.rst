@@ -247,3 +247,46 @@ The following findings of that review are open. Each is given with its failing c
 - D4: drawing the core cost the loop 13.6 deg at slow_cold, 1 mA (69.0 to 55.5 deg) and 14.3 deg at 3 mA (66.2 to 51.9 deg). Single-corner runs at 3 mA with one block extracted at a time gave 1.3 deg for the buffer and 9.0 deg for the adaptive mirror, and the loop bench lost its operating point with the amplifier alone extracted. No record yet says which nodes cost the margin.
 - D5: the merged netlists of the buffer and the adaptive mirror, and their schematics, write each ratio device as one instance, so the length part of every adaptive ratio's mismatch is overstated by up to the square root of its finger count. The mismatch rows' figures are pessimistic by that much.
 - D6: on an older commit, the loop bench's operating point failed at ss, -40 C, 3.6 V and 20 mA, and the folding cascode's Vds was 0.199 V against 0.2 V at ss, -40 C, 2.7 V with bcs passives (both in signoff/pending). Outside CI the loop bench with the amplifier alone extracted (slow_cold, 3 mA) and the wake-up at slow_cold, 10 mA, mismatch sample 1 lost their operating points.
+
+7 Power good, bias good and the modes that open the loop
+---------------------------------------------------------
+
+The fixes of D7, D9, D10 and D13 add the output PGOOD to the regulator and the input power_good to the sequencer, and D2's cases where the regulator's loop is open were run with them. The runs named here are:
+
+- run N: the sign-off run inside .ci/run on a fresh clone of commit 9578d20, started at 19:50 UTC on 2026-12-25, with a first bias good that a copy of the core's current charged. It lost the transient operating point in five loop runs at tt and the supply-rejection run at fast_hot, and one trim run stopped at the bias-good trip (design failure notes Bias good true before the core ran, with VIN late, and Power-good comparator, first cut).
+- run O: the same on commit c182ce1, started at 20:44 UTC, with the old bias good and its delay capacitor returned to VIN. Two trim runs and the comparator's own bench stopped at switching edges on a comparator node without capacitance, and the comparator's input on the tap cost 3.3 dB of supply rejection at 100 kHz and 2 deg of phase margin at 5 mA.
+- run P: the same on commit 4c8efd5, started at 21:22 UTC, which lost the loop bench's ramp at slow_cold, 0.1 mA (design failure note Loop operating point).
+- run Q: the same on commit 134194c, started at 21:59 UTC with an empty HOME, 25 min 13 s on 8 cores. It ended SIGNOFF OPEN with every failing row in signoff/pending, and the three drawn blocks SIGNOFF PASS. The README and the datasheet give its table.
+- run R: `make open-loop` (openloop/lirreg_open_loop.toml) on commit 8ae173c, which differs from run Q's only in the supply-rejection deck, the pending list and the record script's job count, started at 22:27 UTC. doc/open_loop.md is its record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 12 33 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Row or run, figure
+   * - D7
+     - Ready followed a count of 256 clocks from gate_en and could not see the output. With VIN 200 us late it rose 24.7 us before the output was within 2 % at slow_cold, 10 mA, and 92.1 us before it at 20 mA.
+     - unsafe in a listed case
+     - lirreg_pgood compares a divider tap with VREF, rising at 96 % and falling at 93 % of the target, and its output PGOOD on VDDD needs bias good too. The sequencer takes it as power_good through two flops, raises ready 32 clocks after it holds, restarts the count whenever it falls and drops ready by the second edge after its fall (design failure note Ready before the output settled).
+     - run Q: wake_heavy_ready 31.8 to 33.2 us at 20 mA, and every wake-up run's ready 31.8 to 34.0 us after the output settled; sequencer rows ready_delay 33.05 clocks, ready_drop at most 1.95 clocks and ready_restart met at every corner; reset test 274 checks in 38 states. Run R: vin_late_ready at 20 mA, every corner (R_LATE)
+   * - D9
+     - With VIN arriving after the enables, bias good was true from about 1 V of VIN, before the core ran, because its delay node rested at 0 V and its preset only acted while BON was low.
+     - unsafe in a listed case
+     - The delay capacitor returns to VIN, so the node rides up with VIN and reads not good until the core's current discharges it (design failure note Bias good true before the core ran, with VIN late).
+     - run Q: bias_good_order with VIN present and VIN 20 us late, 5.03 to 9.38 us after the tail floor settled, every corner. The same bench with the capacitor at VSS gave 0.23 us with VIN late at slow_cold
+   * - D10
+     - Ready gated by bias good could not see the output on a slow VIN ramp or through a dip of VIN.
+     - unsafe
+     - The power-good comparator of D7. Every current that can make it good comes from the running core, and a 3 MOhm resistor pulls its good node low without it, so a collapsed bias or a VIN below its headroom reads not good.
+     - run Q: pgood_rise 96.08 to 96.13 % and 95.59 to 96.74 % over five samples, pgood_fall 92.74 to 92.78 % and 92.23 to 93.28 %. Run R: R_DIPRAMP
+   * - D13
+     - The VIN-late run of the wake-up bench ended at 440 us, before a ready that waits for the output.
+     - blocked the new rows
+     - That run ends at 480 us, and every wake-up run ends at least 35 us after its ready, with its final-value window in its last 10 us.
+     - run Q: vin_late_peak at 10 mA, ready 33.1 to 33.8 us after the output settled at every corner
+
+D2's cases where the regulator's loop is open or saturated were run at slow_cold, 1 mA over the five mismatch samples in run R: wake-up, VIN arriving 200 us after the enable, VIN sagging from 2.7 to 1.5 V over 300 us and back, and recovery from a 50 us short. R_OPEN

@@ -10,24 +10,16 @@ set record  doc/crossings.md
 set corners {ss_cold_high_vin ff_hot_low_vin ss_passives_bcs ff_passives_wcs}
 set benches {bias shifter trim_steps headroom loop short}
 
+source [file join $root scripts record_run.tcl]
 cd $root
 
 # ---- run, failures kept -------------------------------------------------------
-set started [clock format [clock seconds] -format "%Y-%m-%d %H:%M" -gmt 1]
-set commit [string trim [exec git rev-parse --short HEAD]]
-set dirty [expr {[string trim [exec git status --porcelain --untracked-files=no]] ne ""}]
 set command [list signoff sim $config {*}$benches --corner [join $corners ,] --out $out -j 4]
-set status [catch {exec {*}$command 2>@1} output]
-puts $output
-
-set table [file join $out spec table.md]
-if {![file isfile $table]} {
-    puts stderr "crossings: the run wrote no $table"
+if {[catch {record::run $command $out} run]} {
+    puts stderr "crossings: $run"
     exit 1
 }
-set channel [open $table r]
-set rows [string trim [read $channel]]
-close $channel
+dict with run {}
 
 # ---- bench lines, one per run ---------------------------------------------------
 set figures {}

@@ -9,33 +9,51 @@ set out     build/open_loop
 set record  doc/open_loop.md
 set samples 5
 
+source [file join $root scripts record_run.tcl]
 cd $root
 
 # ---- run, failures kept -------------------------------------------------------
-set started [clock format [clock seconds] -format "%Y-%m-%d %H:%M" -gmt 1]
-set commit [string trim [exec git rev-parse --short HEAD]]
-set dirty [expr {[string trim [exec git status --porcelain --untracked-files=no]] ne ""}]
+# With --rewrite the record is written again from the folder of an earlier run,
+# whose start, commit and exit status are given.
 set command [list signoff sim $config wakeup --samples $samples --out $out -j 8]
-set status [catch {exec {*}$command 2>@1} output]
-puts $output
-
-set table [file join $out spec table.md]
-if {![file isfile $table]} {
-    puts stderr "open_loop: the run wrote no $table"
+set rewrite ""
+if {[lindex $argv 0] eq "--rewrite"} {
+    if {[llength $argv] != 4} {
+        puts stderr "open_loop: usage: open_loop.tcl ?--rewrite STARTED COMMIT STATUS?"
+        exit 1
+    }
+    lassign [lrange $argv 1 end] started commit status
+    set dirty 0
+    set table [file join $out spec table.md]
+    if {![file isfile $table]} {
+        puts stderr "open_loop: no $table to rewrite from"
+        exit 1
+    }
+    set channel [open $table r]
+    set rows [string trim [read $channel]]
+    close $channel
+    set rewrite " The record was written again from that run's folder at [clock format [clock seconds] -format "%H:%M" -gmt 1] UTC by `tclsh scripts/open_loop.tcl --rewrite`, after the figures below were found to miss the peak, which the post script prints to its own log."
+} elseif {[llength $argv]} {
+    puts stderr "open_loop: usage: open_loop.tcl ?--rewrite STARTED COMMIT STATUS?"
     exit 1
+} else {
+    if {[catch {record::run $command $out} run]} {
+        puts stderr "open_loop: $run"
+        exit 1
+    }
+    dict with run {}
 }
-set channel [open $table r]
-set rows [string trim [read $channel]]
-close $channel
 
 # ---- figures of each run ---------------------------------------------------------
 # One line per run folder, from the figures its deck and post script printed.
 set wanted {vout_peak_v recover_us ready_margin_us ready_us dip_vout_min_v dip_ready_drop_us}
 set figures {}
 foreach folder [lsort -dictionary [glob -nocomplain -type d [file join $out spec wakeup *]]] {
-    set log [file join $folder run.log]
     set values [dict create]
-    if {[file isfile $log]} {
+    foreach log [list [file join $folder run.log] [file join $folder post.log]] {
+        if {![file isfile $log]} {
+            continue
+        }
         set channel [open $log r]
         foreach line [split [read $channel] \n] {
             if {[regexp {^(\w+) = (\S+)$} $line -> name value] && $name in $wanted} {
@@ -56,7 +74,7 @@ set source [expr {$dirty ? "the work tree on commit $commit, with uncommitted ch
 set channel [open $record w]
 puts $channel "# lirreg with its loop open
 
-Where the amplifier's own loop through the sense device and the filtered shares has a gain above one, the amplifier alone is bistable. That matters only while the regulator's loop is open or saturated, so those cases were run at slow_cold, 1 mA, where that loop is largest, over $samples mismatch samples, outside CI, together with the rows of ready against VIN arriving late, dipping and ramping, at every corner, by `make open-loop` (scripts/open_loop.tcl on openloop/lirreg_open_loop.toml, `[join $command { }]`). This record was written by that run, started at $started UTC on $source; the sign-off command ended with status [expr {$status ? "non-zero (a row missed or a run failed)" : "zero"}]. The three drawn blocks are simulated from their extracted layout, every other block from its schematic, and the sequencer's RTL acts through d_cosim.
+Where the amplifier's own loop through the sense device and the filtered shares has a gain above one, the amplifier alone is bistable. That matters only while the regulator's loop is open or saturated, so those cases were run at slow_cold, 1 mA, where that loop is largest, over $samples mismatch samples, outside CI, together with the rows of ready against VIN arriving late, dipping and ramping, at every corner, by `make open-loop` (scripts/open_loop.tcl on openloop/lirreg_open_loop.toml, `[join $command { }]`). This record was written by that run, started at $started UTC on $source; the sign-off command ended with status [expr {$status ? "non-zero (a row missed or a run failed)" : "zero"}].$rewrite The three drawn blocks are simulated from their extracted layout, every other block from its schematic, and the sequencer's RTL acts through d_cosim.
 
 ## 1 Cases
 

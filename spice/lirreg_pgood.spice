@@ -26,7 +26,8 @@ XN2    D     D     VSS   VSS   sg13_hv_nmos w=2u  l=8u  ng=1
 XN1    N1    D     VSS   VSS   sg13_hv_nmos w=2u  l=8u  ng=1
 
 * ---- good node ----------------------------------------------------------------
-* XN5 matches the mirror, so the pair trips balanced. Good holds N2 near 1.5 V.
+* XN5 has the mirror's W/L, so the pair trips balanced, and the first stage's gain
+* makes its mismatch negligible. Good holds N2 near 1.5 V.
 XN5    N2    N1    VSS   VSS   sg13_hv_nmos w=0.5u l=2u ng=1
 XRPD   N2    VSS   VSS         rhigh w=1u  l=2000u            $ 3 M, N2 low without IPG
 

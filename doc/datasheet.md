@@ -2,7 +2,7 @@
 
 ## 1 Description
 
-lirreg is a linear regulator macro on IHP SG13G2 for a switchable 1.2 V microcontroller core domain. It runs from 2.7 to 3.6 V on VIN and delivers 1.2 V at 0.1 to 20 mA into an off-chip 1 uF capacitor with 20 mOhm ESR, from -40 to 105 C. The output pole is dominant. A 1:1000 sense device beside the 5 mm sg13_hv PMOS pass device feeds load-tracking bias to the folded-cascode error amplifier and to the PMOS source follower that drives the pass gate, so the amplifier and gate poles rise with the crossover as the load grows. The output is trimmed by a 4-bit code, in steps of 3.2 to 3.9 mV over the three corners (run M, section 4). A sequencer on the always-on VDDD supply wakes the bias, the amplifier and the pass gate in order and then asserts ready.
+lirreg is a linear regulator macro on IHP SG13G2 for a switchable 1.2 V microcontroller core domain. It runs from 2.7 to 3.6 V on VIN and delivers 1.2 V at 0.1 to 20 mA into an off-chip 1 uF capacitor with 20 mOhm ESR, from -40 to 105 C. The output pole is dominant. A 1:1000 sense device beside the 5 mm sg13_hv PMOS pass device feeds load-tracking bias to the folded-cascode error amplifier and to the PMOS source follower that drives the pass gate, so the amplifier and gate poles rise with the crossover as the load grows. The output is trimmed by a 4-bit code, in steps of 3.2 to 3.9 mV over the three corners (run Q, section 4). A power-good comparator watches the output, and a sequencer on the always-on VDDD supply wakes the bias, the amplifier and the pass gate in order and asserts ready once power good has held.
 
 The error amplifier, the gate buffer and the adaptive mirror are drawn in Magic from the kit's PCells (layout/), and every figure in this datasheet comes from a simulation in which those three blocks are their extracted layouts and every other block is its schematic (transistors, kit models, estimated wire loads between blocks), in the sign-off run named with each table. No figure here comes from the model, which is not built yet.
 
@@ -51,89 +51,101 @@ VIN and en may come in either order, and VIN may ramp slowly or dip. Ready follo
 
 Many sg13_hv gates hold the full VIN across their oxide. These devices are rated for a gate-source voltage of 3.3 V at a length of 0.5 um or more (IHP SG13G2 process specification, section 2.5), so at the top of the VIN range they see 0.3 V above their rating while the regulator is on or off, and their lifetime there must be taken from the kit's reliability rules. No node may go further than that: every group is held within 0.3 V beyond the rails it switches between (VIN or VDDD above, VSS below), below a junction's turn-on, so that no transient forward-biases a drain or adds more than 0.3 V to an oxide.
 
-The wake-up and power-down benches record the largest voltage across each pair of terminals of every sg13_hv device, by group, and how far and for how long any node of the group goes beyond its rails. The following table gives the figures of run M (section 4), read from its wake-up runs at 10 mA with the sequencer acting, as gate-source / gate-drain / drain-source in volts.
+The wake-up and power-down benches record the largest voltage across each pair of terminals of every sg13_hv device, by group, and how far and for how long any node of the group goes beyond its rails. The following table gives the figures of run Q (section 4), read from its wake-up runs at 10 mA with the sequencer acting, as gate-source / gate-drain / drain-source in volts.
 
 | Group | Devices | slow_cold, 2.7 V | tt, 3.3 V | fast_hot, 3.6 V | Largest excursion beyond the rails |
 |---|---|---|---|---|---|
-| pass | pass device, sense device, limit replica | 1.33 / 2.75 / 2.75 | 1.35 / 3.35 / 3.35 | 1.27 / 3.64 / 3.64 | 0.050 V below VSS on SENSE for 0.68 us (slow_cold) |
-| clamps | pass-gate and amplifier-output clamps, their driver, output discharge | 2.70 / 2.70 / 2.70 | 3.30 / 3.30 / 3.30 | 3.60 / 3.60 / 3.60 | 0.032 V above VDDD for 0.04 ns (slow_cold) |
-| release | clamp-release nand | 2.79 / 2.79 / 2.70 | 3.43 / 3.43 / 3.30 | 3.78 / 3.78 / 3.60 | 0.179 V below VSS on gate_y for 2.9 ns (fast_hot) |
-| BIAS_EN shifter | latch, keeper ends, start-up capacitor, output inverters | 2.79 / 2.79 / 2.79 | 3.43 / 3.43 / 3.43 | 3.78 / 3.78 / 3.78 | 0.181 V below VSS on bias_y for 2.9 ns (fast_hot) |
-| AMP_EN shifter | the same | 2.79 / 2.79 / 2.79 | 3.43 / 3.43 / 3.43 | 3.78 / 3.78 / 3.78 | 0.181 V below VSS on amp_y for 2.9 ns (fast_hot) |
-| GATE_EN shifter | latch, keeper ends, start-up capacitor | 2.79 / 2.74 / 2.79 | 3.43 / 3.35 / 3.43 | 3.78 / 3.65 / 3.78 | 0.179 V below VSS on gate_y for 2.9 ns (fast_hot) |
-| enables | BON, BOFF, AON, AOFF and the disables they drive | 2.71 / 2.71 / 2.70 | 3.30 / 3.31 / 3.30 | 3.60 / 3.61 / 3.60 | 0.084 V below VSS on the amplifier's cascode bias for 85 ns (slow_cold) |
-| bias good | bias-good sense, hysteresis and inverter | 2.70 / 2.72 / 2.71 | 3.30 / 3.33 / 3.31 | 3.60 / 3.63 / 3.61 | 0.029 V above VIN on the core diode for 1.7 ns (fast_hot) |
-| start-up | bias start-up switch, pull-up and kick device | 2.70 / 2.70 / 2.72 | 3.30 / 3.30 / 3.33 | 3.60 / 3.60 / 3.63 | 0.029 V above VIN on the core diode for 1.7 ns (fast_hot) |
+| pass | pass device, sense device, limit replica | 1.35 / 2.75 / 2.75 | 1.35 / 3.35 / 3.35 | 1.26 / 3.64 / 3.64 | 0.049 V below VSS on SENSE for 0.15 us (slow_cold) |
+| clamps | pass-gate and amplifier-output clamps, their driver, output discharge | 2.70 / 2.70 / 2.70 | 3.30 / 3.30 / 3.30 | 3.60 / 3.60 / 3.60 | 0.032 V above VDDD on gate_inb for 0.04 ns (slow_cold) |
+| release | clamp-release nand | 2.79 / 2.79 / 2.70 | 3.43 / 3.43 / 3.30 | 3.78 / 3.78 / 3.60 | 0.179 V below VSS on gate_y for 2.93 ns (fast_hot) |
+| BIAS_EN shifter | latch, keeper ends, start-up capacitor, output inverters | 2.79 / 2.79 / 2.79 | 3.43 / 3.43 / 3.43 | 3.78 / 3.78 / 3.78 | 0.181 V below VSS on bias_y for 2.93 ns (fast_hot) |
+| AMP_EN shifter | the same | 2.79 / 2.79 / 2.79 | 3.43 / 3.43 / 3.43 | 3.78 / 3.78 / 3.78 | 0.181 V below VSS on amp_y for 2.93 ns (fast_hot) |
+| GATE_EN shifter | latch, keeper ends, start-up capacitor | 2.79 / 2.74 / 2.79 | 3.43 / 3.35 / 3.43 | 3.78 / 3.65 / 3.78 | 0.179 V below VSS on gate_y for 2.93 ns (fast_hot) |
+| enables | BON, BOFF, AON, AOFF and the disables they drive | 2.71 / 2.70 / 2.70 | 3.30 / 3.31 / 3.30 | 3.60 / 3.61 / 3.60 | 0.061 V below VSS on the amplifier's cascode bias for 0.12 us (fast_hot) |
+| bias good | bias-good sense, hysteresis and inverter | 2.70 / 2.72 / 2.71 | 3.30 / 3.33 / 3.31 | 3.60 / 3.63 / 3.61 | 0.029 V above VIN on the core diode for 1.65 ns (fast_hot) |
+| start-up | bias start-up switch, pull-up and kick device | 2.70 / 2.70 / 2.72 | 3.30 / 3.30 / 3.33 | 3.60 / 3.60 / 3.63 | 0.029 V above VIN on the core diode for 1.65 ns (fast_hot) |
+| power good | comparator, tap switches, shift-down stack, its bias sink | 2.76 / 2.76 / 2.70 | 3.36 / 3.36 / 3.30 | 3.75 / 3.75 / 3.61 | 0.155 V below VSS on the lower power-good tap for 0.64 us (fast_hot) |
 
-The largest excursions are the level-shifter outputs, pulled below VSS for about 3 ns as the latch's other side falls. A 0.1 pF capacitor to VSS on each output holds them to 0.18 V (0.5 V before it was added). Powered down, at every corner of run M, no node of any group goes beyond its rails, and the full-swing devices hold VIN across their terminals.
+The largest excursions are the level-shifter outputs, pulled below VSS for about 3 ns as the latch's other side falls. A 0.1 pF capacitor to VSS on each output holds them to 0.18 V (0.5 V before it was added). The lower power-good tap goes 0.155 V below VSS for 0.64 us at fast_hot as the amplifier is enabled, with the output still discharged. Powered down, at every corner of run Q, no node goes more than 1.5 mV beyond its rails, and the full-swing devices hold VIN across their terminals.
 
 ## 4 Electrical characteristics
 
-The following table is signoff's spec/table.md from the sign-off run inside .ci/run on a fresh clone of commit 9f69d57, started at 17:08 UTC on 2026-12-25 (run M), copied without change. That run ended SIGNOFF OPEN, with every failing row in signoff/pending. Each row gives its limit, the worst value over the corners it runs at and where that value was found. The error amplifier, buffer and adaptive mirror are simulated from their extracted layouts and every other block from its schematic, which the command's status column calls "on the schematic". doc/extracted.md sets each row beside the same row with every block as its schematic.
+The following table is signoff's spec/table.md from the sign-off run inside .ci/run on a fresh clone of commit 134194c, started at 21:59 UTC on 2026-12-25 (run Q), copied without change. That run ended SIGNOFF OPEN, with every failing row in signoff/pending. Each row gives its limit, the worst value over the corners it runs at and where that value was found. The error amplifier, buffer and adaptive mirror are simulated from their extracted layouts and every other block from its schematic, which the command's status column calls "on the schematic". doc/extracted.md sets the rows of run M (commit 9f69d57, before the power-good comparator) beside the same rows with every block as its schematic, and was not rerun for run Q.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output at 0.1, 10 and 20 mA, mid trim code, typical | at least 1.185, at most 1.215 | 1.1967 | V | tt | 1.1967 | 1.2011 | met on the schematic |
-| Output at 0.1, 10 and 20 mA, mid trim code | at least 1.164, at most 1.236 | 1.1959 | V | fast_hot | 1.1959 | 1.2012 | met on the schematic |
-| Loop phase margin, Middlebrook break | at least 45 | 55.474 | deg | slow_cold iload=1m | 55.474 | 90.315 | met on the schematic |
-| Output after trim over load, code chosen at 27 C, 3.3 V, 10 mA | at least 1.185, at most 1.215 | 1.189 | V | slow_cold sample 20 | 1.189 | 1.2049 | met on the schematic |
-| Output before trim at 27 C, 3.3 V, 10 mA (spread, no limit) | no limit | 1.1948 | V | tt sample 1 | 1.1869 | 1.2061 | measured on the schematic (stretch) |
-| Undershoot, load step 0.2 to 20 mA in 1 us | at most 100 | 13.256 | mV | fast_hot | 11.34 | 13.256 | met on the schematic |
-| Overshoot, load step 20 to 0.2 mA in 1 us | at most 60 | 8.196 | mV | fast_hot | 7.032 | 8.196 | met on the schematic |
-| Supply rejection at 10 kHz, 20 mA | at least 40 | 48.652 | dB | slow_cold | 48.652 | 60.495 | met on the schematic |
-| Quiescent current from VIN, no load | at most 60 | 47.037 | uA | tt | 47.037 | 47.037 | met on the schematic |
-| Power-down current from VIN | at most 5 | 0.21477 | uA | fast_hot | 0.21477 | 0.21477 | met on the schematic |
-| Enable to output within 2% of final, 10 mA, sequencer acting | at most 200 | 119.5 | us | slow_cold | 72.681 | 119.5 | met on the schematic |
-| Bias generator, enable to current within 5% of final | at most 10 | 2.9743 | us | slow_cold | 1.4543 | 2.9743 | met on the schematic |
+| Output at 0.1, 10 and 20 mA, mid trim code, typical | at least 1.185, at most 1.215 | 1.1966 | V | tt | 1.1966 | 1.2011 | met on the schematic |
+| Output at 0.1, 10 and 20 mA, mid trim code | at least 1.164, at most 1.236 | 1.1959 | V | slow_cold | 1.1959 | 1.2011 | met on the schematic |
+| Loop phase margin, Middlebrook break | at least 45 | 55.565 | deg | slow_cold iload=1m | 55.565 | 90.411 | met on the schematic |
+| Output after trim over load, code chosen at 27 C, 3.3 V, 10 mA | at least 1.185, at most 1.215 | 1.1898 | V | slow_cold sample 20 | 1.1898 | 1.2058 | met on the schematic |
+| Output before trim at 27 C, 3.3 V, 10 mA (spread, no limit) | no limit | 1.1958 | V | tt sample 1 | 1.183 | 1.2171 | measured on the schematic (stretch) |
+| Undershoot, load step 0.2 to 20 mA in 1 us | at most 100 | 13.266 | mV | fast_hot | 11.335 | 13.266 | met on the schematic |
+| Overshoot, load step 20 to 0.2 mA in 1 us | at most 60 | 8.198 | mV | fast_hot | 7.032 | 8.198 | met on the schematic |
+| Supply rejection at 10 kHz, 20 mA | at least 40 | 48.599 | dB | slow_cold | 48.599 | 60.272 | met on the schematic |
+| Quiescent current from VIN, no load | at most 60 | 47.606 | uA | tt | 47.606 | 47.606 | met on the schematic |
+| Power-down current from VIN | at most 5 | 0.21488 | uA | fast_hot | 0.21488 | 0.21488 | met on the schematic |
+| Enable to output within 2% of final, 10 mA, sequencer acting | at most 200 | 119.38 | us | slow_cold | 72.681 | 119.38 | met on the schematic |
+| Bias generator, enable to current within 5% of final | at most 10 | 2.9486 | us | slow_cold | 1.4481 | 2.9486 | met on the schematic |
 | Model undershoot against transistors, same corner | at most 15 |  | % |  |  |  | not measured |
 | Sequencer self-checking bench failures | at most 0 |  |  |  |  |  | not measured |
 | Sequencer outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Sequencer setup slack, slow and fast | at least 0 | 798.74 | ns | tt | 798.74 | 798.74 | met |
-| Sequencer hold slack, slow and fast | at least 0 | 0.147 | ns | tt | 0.147 | 0.147 | met |
+| Sequencer setup slack, slow and fast | at least 0 | 799 | ns | tt | 799 | 799 | met |
+| Sequencer hold slack, slow and fast | at least 0 | 0.124 | ns | tt | 0.124 | 0.124 | met |
 | Sequencer routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Peak current from VIN during wake-up | at most 40 | 44.214 | mA | fast_hot | 30.942 | 44.214 | missed on the schematic (stretch) |
-| Supply rejection at 100 kHz, 20 mA | at least 35 | 36.154 | dB | slow_cold | 36.154 | 41.691 | met on the schematic (stretch) |
-| Peak output waking into 0.1 mA | at most 1.26 | 1.2048 | V | fast_hot iload=100u | 1.2029 | 1.2048 | met on the schematic |
-| Ready after the output settles, waking into 20 mA | at least 0 | 94.683 | us | slow_cold iload=20m | 94.683 | 195.21 | met on the schematic |
-| Peak output with VIN arriving 200 us after enable | at most 1.26 | 1.1995 | V | slow_cold vin_at=220u | 1.199 | 1.1995 | met on the schematic |
-| VIN current into a short, 15 and 25 Ohm | at most 50 | 41.482 | mA | fast_hot rshort=25 | 26.918 | 41.482 | met on the schematic |
-| VIN current into 15 and 25 Ohm, mismatch | at most 50 | 44.116 | mA | fast_hot rshort=15 sample 3 | 36.039 | 44.116 | met on the schematic |
-| Current-limit ripple, output near 0 V, 0.5 V and 1 V | at most 2 | 0.0878 | mA | slow_cold rshort=25 | 0 | 0.0878 | met on the schematic |
+| Peak current from VIN during wake-up | at most 40 | 44.223 | mA | fast_hot | 30.96 | 44.223 | missed on the schematic (stretch) |
+| Supply rejection at 100 kHz, 20 mA | at least 35 | 35.947 | dB | slow_cold | 35.947 | 41.415 | met on the schematic (stretch) |
+| Peak output waking into 0.1 mA | at most 1.26 | 1.205 | V | fast_hot iload=100u | 1.2027 | 1.205 | met on the schematic |
+| Ready after the output settles, waking into 20 mA | at least 0 | 31.755 | us | slow_cold iload=20m | 31.755 | 33.196 | met on the schematic |
+| Peak output with VIN arriving 200 us after enable | at most 1.26 | 1.1995 | V | tt vin_at=220u | 1.1993 | 1.1995 | met on the schematic |
+| Power-good rising threshold | at least 94, at most 98 | 96.128 | % | slow_cold | 96.079 | 96.128 | met on the schematic |
+| Power-good rising threshold, mismatch | at least 94, at most 98 | 96.735 | % | slow_cold sample 1 | 95.594 | 96.735 | met on the schematic |
+| Power-good falling threshold | at least 91, at most 95 | 92.74 | % | fast_hot | 92.74 | 92.779 | met on the schematic |
+| Power-good falling threshold, mismatch | at least 91, at most 95 | 92.228 | % | slow_cold sample 2 | 92.228 | 93.279 | met on the schematic |
+| Power-good comparator current from VIN, output good | at most 2 | 1.8457 | uA | fast_hot | 1.3626 | 1.8457 | met on the schematic |
+| Power good low after BIAS_EN falls | at most 1 | 0.0569 | us | slow_cold | 0.0484 | 0.0569 | met on the schematic |
+| VIN current into a short, 15 and 25 Ohm | at most 50 | 41.488 | mA | fast_hot rshort=25 | 26.919 | 41.488 | met on the schematic |
+| VIN current into 15 and 25 Ohm, mismatch | at most 50 | 43.192 | mA | fast_hot rshort=25 sample 8 | 36.232 | 43.192 | met on the schematic |
+| Current-limit ripple, output near 0 V, 0.5 V and 1 V | at most 2 | 0.08776 | mA | slow_cold rshort=25 | 0 | 0.08776 | met on the schematic |
 | Level-shifter flip time, VDDD 1.08 V, VIN 2.7 and 3.6 V | at most 1 | 0.034087 | us | slow_cold vdd=2.7 | 0.0029721 | 0.034087 | met on the schematic |
 | Shutdown order through d_cosim: gate, then amplifier, then bias | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Power good rising to ready, 32 clocks held after the synchroniser | at least 33, at most 34 | 33.05 | clocks | fast_hot | 33.05 | 33.052 | met on the schematic |
+| Power good falling to ready falling, ready high | at most 2 | 1.9519 | clocks | slow_cold | 1.9511 | 1.9519 | met on the schematic |
+| Ready a full count after power good returns during the count, gate held | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Pass device Vsg at 20 mA | at most 1.15 | 1.0584 | V | slow_cold | 1.0584 | 1.0584 | met on the schematic |
-| Buffer follower Vsg at 20 mA | at most 0.9 | 0.87646 | V | slow_cold | 0.87646 | 0.87646 | met on the schematic |
-| Amplifier output level at 20 mA | at least 0.4 | 0.76415 | V | slow_cold | 0.76415 | 0.76415 | met on the schematic |
-| Folding cascode Vds at 20 mA, smaller of the two | at least 0.2 | 0.23845 | V | slow_cold | 0.23845 | 0.23845 | met on the schematic |
-| Loop phase margin between 1 and 20 mA | at least 45 | 51.905 | deg | slow_cold iload=3m | 51.905 | 59.224 | met on the schematic |
-| DC loop gain at 20 mA | at least 30 | 35.594 | dB | slow_cold iload=20m | 35.594 | 43.722 | met on the schematic |
-| Loop phase margin at 1, 3 and 5 mA, mismatch | at least 45 | 48.781 | deg | slow_cold iload=3m sample 2 | 48.781 | 56.692 | met on the schematic |
-| Loop phase margin broken at the pass gate, 1, 3 and 5 mA, mismatch | at least 45 | 56.715 | deg | slow_cold iload=3m sample 2 | 56.715 | 64.281 | met on the schematic |
-| Gain of the amplifier's own loop through the filtered shares, 1 - plateau/DC gain | at most 0.8 | 1.0985 |  | slow_cold iload=1m sample 3 | -0.37948 | 1.0985 | missed on the schematic |
-| Settling within 10 % of the dip or peak, load step 1 to 2 mA and back in 1 us | at most 86.7 | 84.569 | us | slow_cold sample 3 | 44.391 | 84.569 | met on the schematic |
-| Undershoot, load step 0.2 to 5 mA in 1 us | at most 100 | 5.25 | mV | fast_hot ihigh=5m | 3.865 | 5.25 | met on the schematic |
-| Overshoot, load step 5 to 0.2 mA in 1 us | at most 60 | 3.135 | mV | fast_hot ihigh=5m | 2.152 | 3.135 | met on the schematic |
-| Output step of each trim code | at least 2, at most 6 | 3.1633 | mV | fast_hot | 3.1633 | 3.9404 | met on the schematic |
-| Output change from 0.1 to 20 mA, ramped | at most 8 | 5.165 | mV | slow_cold | 4.494 | 5.165 | met on the schematic |
-| Bias good after the tail floor is within 5 % | at least 0 | 5.2725 | us | slow_cold | 5.2725 | 9.0495 | met on the schematic |
-| Beyond the rails, pass device, waking | at most 0.3 | 0.050467 | V | slow_cold | 0.038728 | 0.050467 | met on the schematic |
-| Beyond the rails, clamps, their driver and the discharge, waking | at most 0.3 | 0.031578 | V | slow_cold | 0.025725 | 0.031578 | met on the schematic |
+| Buffer follower Vsg at 20 mA | at most 0.9 | 0.87645 | V | slow_cold | 0.87645 | 0.87645 | met on the schematic |
+| Amplifier output level at 20 mA | at least 0.4 | 0.76418 | V | slow_cold | 0.76418 | 0.76418 | met on the schematic |
+| Folding cascode Vds at 20 mA, smaller of the two | at least 0.2 | 0.23848 | V | slow_cold | 0.23848 | 0.23848 | met on the schematic |
+| Loop phase margin between 1 and 20 mA | at least 45 | 51.623 | deg | slow_cold iload=5m | 51.623 | 59.157 | met on the schematic |
+| DC loop gain at 20 mA | at least 30 | 35.584 | dB | slow_cold iload=20m | 35.584 | 43.714 | met on the schematic |
+| Loop phase margin at 1, 3 and 5 mA, mismatch | at least 45 | 50.997 | deg | slow_cold iload=3m sample 4 | 50.997 | 56.98 | met on the schematic |
+| Loop phase margin broken at the pass gate, 1, 3 and 5 mA, mismatch | at least 45 | 58.461 | deg | slow_cold iload=5m sample 5 | 58.461 | 64.407 | met on the schematic |
+| Gain of the amplifier's own loop through the filtered shares, 1 - plateau/DC gain | at most 0.8 | 1.0434 |  | slow_cold iload=1m sample 3 | -0.47007 | 1.0434 | missed on the schematic |
+| Settling within 10 % of the dip or peak, load step 1 to 2 mA and back in 1 us | at most 86.7 | 82.53 | us | slow_cold sample 3 | 55.917 | 82.53 | met on the schematic |
+| Undershoot, load step 0.2 to 5 mA in 1 us | at most 100 | 5.252 | mV | fast_hot ihigh=5m | 3.858 | 5.252 | met on the schematic |
+| Overshoot, load step 5 to 0.2 mA in 1 us | at most 60 | 3.135 | mV | fast_hot ihigh=5m | 2.15 | 3.135 | met on the schematic |
+| Output step of each trim code | at least 2, at most 6 | 3.1645 | mV | fast_hot | 3.1645 | 3.9394 | met on the schematic |
+| Output change from 0.1 to 20 mA, ramped | at most 8 | 5.166 | mV | slow_cold | 4.494 | 5.166 | met on the schematic |
+| Bias good after the tail floor is within 5 %, VIN present and VIN arriving 20 us after enable | at least 0 | 5.0308 | us | tt vin_at=30u | 5.0308 | 9.3757 | met on the schematic |
+| Beyond the rails, pass device, waking | at most 0.3 | 0.049034 | V | slow_cold | 0.038737 | 0.049034 | met on the schematic |
+| Beyond the rails, clamps, their driver and the discharge, waking | at most 0.3 | 0.031568 | V | slow_cold | 0.025725 | 0.031568 | met on the schematic |
 | Beyond the rails, clamp release nand, waking | at most 0.3 | 0.17949 | V | fast_hot | 0.085961 | 0.17949 | met on the schematic |
 | Beyond the rails, BIAS_EN level shifter, waking | at most 0.3 | 0.181 | V | fast_hot | 0.086497 | 0.181 | met on the schematic |
 | Beyond the rails, AMP_EN level shifter, waking | at most 0.3 | 0.18101 | V | fast_hot | 0.086501 | 0.18101 | met on the schematic |
 | Beyond the rails, GATE_EN level shifter, waking | at most 0.3 | 0.17949 | V | fast_hot | 0.085961 | 0.17949 | met on the schematic |
-| Beyond the rails, enable lines and the gates they drive, waking | at most 0.3 | 0.084393 | V | slow_cold | 0.058845 | 0.084393 | met on the schematic |
-| Beyond the rails, bias good, waking | at most 0.3 | 0.028826 | V | fast_hot | 0.021229 | 0.028826 | met on the schematic |
-| Beyond the rails, bias start-up, waking | at most 0.3 | 0.028826 | V | fast_hot | 0.021229 | 0.028826 | met on the schematic |
-| Beyond the rails, pass device, powered down | at most 0.3 | 0 | V | tt | 0 | 0 | met on the schematic |
-| Beyond the rails, clamps, their driver and the discharge, powered down | at most 0.3 | 0 | V | tt | 0 | 0 | met on the schematic |
-| Beyond the rails, clamp release nand, powered down | at most 0.3 | 0 | V | tt | 0 | 0 | met on the schematic |
+| Beyond the rails, enable lines and the gates they drive, waking | at most 0.3 | 0.060719 | V | fast_hot | 0.052197 | 0.060719 | met on the schematic |
+| Beyond the rails, bias good, waking | at most 0.3 | 0.028824 | V | fast_hot | 0.021319 | 0.028824 | met on the schematic |
+| Beyond the rails, bias start-up, waking | at most 0.3 | 0.028824 | V | fast_hot | 0.021319 | 0.028824 | met on the schematic |
+| Beyond the rails, power-good comparator, waking | at most 0.3 | 0.1546 | V | fast_hot | 0.062026 | 0.1546 | met on the schematic |
+| Beyond the rails, pass device, powered down | at most 0.3 | 3e-10 | V | slow_cold | 0 | 3e-10 | met on the schematic |
+| Beyond the rails, clamps, their driver and the discharge, powered down | at most 0.3 | 2.36e-08 | V | slow_cold | 0 | 2.36e-08 | met on the schematic |
+| Beyond the rails, clamp release nand, powered down | at most 0.3 | 5.816e-11 | V | slow_cold | 0 | 5.816e-11 | met on the schematic |
 | Beyond the rails, BIAS_EN level shifter, powered down | at most 0.3 | 0 | V | tt | 0 | 0 | met on the schematic |
 | Beyond the rails, AMP_EN level shifter, powered down | at most 0.3 | 0 | V | tt | 0 | 0 | met on the schematic |
 | Beyond the rails, GATE_EN level shifter, powered down | at most 0.3 | 0 | V | tt | 0 | 0 | met on the schematic |
-| Beyond the rails, enable lines and the gates they drive, powered down | at most 0.3 | 1e-10 | V | slow_cold | 0 | 1e-10 | met on the schematic |
-| Beyond the rails, bias good, powered down | at most 0.3 | 1e-10 | V | slow_cold | 0 | 1e-10 | met on the schematic |
+| Beyond the rails, enable lines and the gates they drive, powered down | at most 0.3 | 0.00145 | V | slow_cold | 0 | 0.00145 | met on the schematic |
+| Beyond the rails, bias good, powered down | at most 0.3 | 0.00145 | V | slow_cold | 0 | 0.00145 | met on the schematic |
 | Beyond the rails, bias start-up, powered down | at most 0.3 | 0 | V | tt | 0 | 0 | met on the schematic |
+| Beyond the rails, power-good comparator, powered down | at most 0.3 | 6.383e-11 | V | slow_cold | 0 | 6.383e-11 | met on the schematic |
 
 ## 5 Operation
 
@@ -170,8 +182,23 @@ The loop is also broken at the pass gate, where every loop through the gate is o
 
 The inner loop's gain is printed as the slow adaptive loop gain (row adaptive_loop_bound, at most 0.8). It is the amplifier's own loop with the regulator's loop open. Above one the amplifier alone is bistable, which matters only where the regulator's loop is open or saturated (VIN arriving late or ramping through dropout, recovery from the current limit). With the loop closed its effect is a slow monotonic tail after a load change, with the share filter's time constant of about 37 us at slow_cold, held by the row small_step_settle (a 1 to 2 mA step with 1 us edges at reltol 1e-5).
 
-In run M the phase margin at the divider was 48.8 to 56.7 deg over five mismatch samples at 1, 3 and 5 mA at slow_cold, and 56.7 to 64.3 deg at the pass gate. The inner loop read above one on the samples with the most mismatch (at most 1.10), and the small step settled within 10 % of its dip in at most 84.6 us against 86.7 us.
+In run Q the phase margin at the divider was 51.0 to 57.0 deg over five mismatch samples at 1, 3 and 5 mA at slow_cold, and 58.5 to 64.4 deg at the pass gate. The inner loop read above one on three of the fifteen samples (at most 1.04), and the small step settled within 10 % of its dip in at most 82.5 us against 86.7 us. The power-good comparator's input on the divider's tap costs the loop about 2 deg at 5 mA unless the feed-forward capacitor allows for it, which it does (15 um square).
+
+### 5.6 Power good and ready
+
+The power-good comparator (lirreg_pgood) compares a tap of the divider with VREF. While the output is low, its input is the tap 4.2 % of the lower half above the feedback node, and once the output is good it moves to a tap 7.5 % above it, so the comparator trips at 96 % of the output's target rising and at 93 % falling, at every trim code. All its bias is 0.25 uA from the running core, and its good node is pulled up only by a copy of that current against a 3 MOhm resistor, so it reads not good while the core is off or still starting and whenever VIN is below its own headroom. PGOOD, shifted down to VDDD, also needs bias good and is low at power-down. The comparator's figures in run Q are given in the following table, in percent of the output's target.
+
+| Figure | Nominal, three corners | Five mismatch samples, slow_cold | Row |
+|---|---|---|---|
+| rising threshold | 96.08 to 96.13 % | 95.59 to 96.74 % | 94 to 98 % |
+| falling threshold | 92.74 to 92.78 % | 92.23 to 93.28 % | 91 to 95 % |
+| current from VIN while good | 1.36 to 1.85 uA | | at most 2 uA |
+| PGOOD low after BIAS_EN falls | 0.05 to 0.06 us | | at most 1 us |
+
+The sequencer counts once gate_en is high. Ready rises when power_good has held for 32 clocks after its two flops (33.05 clocks from power_good's rise in the sequencer bench at every corner), the count restarts whenever power_good falls, and ready drops by the second clock edge after power_good falls (at most 1.95 clocks) while gate_en stays high. With the regulator, comparator and sequencer together in run Q, ready came 106 to 153 us after en at 10 mA and 31.8 to 34.0 us after the output settled within 2 % of its final value, in every wake-up run (0.1, 10 and 20 mA, and VIN arriving 200 us after en at 10 mA).
+
+OPEN_LOOP_PARAGRAPH
 
 ## 6 Verification
 
-The table of section 4 comes from run M, the sign-off inside CI. The error amplifier, buffer and adaptive mirror are drawn; each passes DRC, LVS and extraction and its own row in its configuration of kind analog (signoff/lirreg_erroramp.toml, lirreg_buffer.toml, lirreg_adaptive.toml), with the project's own LU.b and wide-metal spacing figures as rows, and each ended SIGNOFF PASS in run M. The shortest bench of each block was run at the crossings of the ranges outside CI, on an older commit (doc/crossings.md). The sequencer's reset test found no unknown output after reset, and the routed sequencer had 798.7 ns of setup slack (slow corner), 0.147 ns of hold slack (fast corner) and no route violations. Every item that fails stands in signoff/pending: the Verilog-A model, the sequencer's self-checking bench, the gain of the amplifier's own inner loop on the samples with the most mismatch after three recorded attempts, the inrush stretch row, and two cases at the crossings. Only the last line SIGNOFF PASS of `signoff run` signs the macro off.
+The table of section 4 comes from run Q, the sign-off inside CI. The error amplifier, buffer and adaptive mirror are drawn; each passes DRC, LVS and extraction and its own row in its configuration of kind analog (signoff/lirreg_erroramp.toml, lirreg_buffer.toml, lirreg_adaptive.toml), with the project's own LU.b and wide-metal spacing figures as rows, and each ended SIGNOFF PASS in run Q. The rows of ready against VIN arriving late, dipping and ramping, and the cases that open the regulator's loop over mismatch, take 4 to 15 min a run, so `make open-loop` runs them outside CI and records them in doc/open_loop.md (section 5.6). The shortest bench of each block was run at the crossings of the ranges outside CI, on an older commit (doc/crossings.md), and doc/extracted.md compares run M, before the power-good comparator, with its schematic twin. The sequencer's reset test reached 38 states with no unknown output after reset, and the routed sequencer had 799 ns of setup slack (slow corner), 0.124 ns of hold slack (fast corner) and no route violations. Every item that fails stands in signoff/pending: the Verilog-A model, the sequencer's self-checking bench, the gain of the amplifier's own inner loop on the samples with the most mismatch after three recorded attempts, the inrush stretch row, and two cases at the crossings. Only the last line SIGNOFF PASS of `signoff run` signs the macro off.

@@ -7,4 +7,4 @@ Ready rose 256 clocks after GATE_EN, a count that cannot see the output. With VI
 - lirreg_pgood compares a divider tap with VREF. It rises at 96 % of the output's target and falls at 93 %, because the tap moves up the divider once the output is good. Its output PGOOD, on VDDD, needs both the comparator and bias good, and every current that can make it good comes from the running core, so a collapsed bias or a VIN below the comparator's own headroom reads not good.
 - The sequencer takes PGOOD as power_good through two flops. Ready rises once power_good has held for 32 clocks after GATE_EN, and the count restarts whenever power_good falls. Ready falls by the second clock edge after power_good falls, because the ready flop itself is the second stage of the synchroniser on that path. GATE_EN stays high, so the regulator keeps running.
 
-The wake-up bench's VIN-late run now ends at 480 us, past ready and its final window. With the comparator in, a wake-up at slow_cold, 20 mA with VIN 200 us late gave ready 32.5 us after the output settled, a 1 ms VIN ramp at slow_cold gave ready at VIN = 2.277 V, 31.2 us after the output settled, and a dip of VIN to 1.5 V for 50 us at 10 mA took the output to 0.829 V at tt and 1.037 V at fast_hot, with ready falling 1.20 and 1.94 us after power good and rising again 33.2 and 33.3 us after the output settled (`signoff sim signoff/lirreg.toml wakeup --corner C --at ...` on the work tree before commit 624f676).
+The wake-up bench's VIN-late run now ends at 480 us, past ready and its final window. In the CI run of 134194c (run Q) every wake-up run, at 0.1, 10 and 20 mA and with VIN 200 us late at 10 mA, gave ready 31.8 to 34.0 us after the output settled within 2 %. The longer cases (VIN late at 20 mA, a dip of VIN to 1.5 V for 50 us at 10 mA, and a 1 ms VIN ramp) run at every corner in `make open-loop`, whose record is doc/open_loop.md.
