@@ -272,7 +272,7 @@ The fixes of D7, D9, D10 and D13 add the output PGOOD to the regulator and the i
      - Ready followed a count of 256 clocks from gate_en and could not see the output. With VIN 200 us late it rose 24.7 us before the output was within 2 % at slow_cold, 10 mA, and 92.1 us before it at 20 mA.
      - unsafe in a listed case
      - lirreg_pgood compares a divider tap with VREF, rising at 96 % and falling at 93 % of the target, and its output PGOOD on VDDD needs bias good too. The sequencer takes it as power_good through two flops, raises ready 32 clocks after it holds, restarts the count whenever it falls and drops ready by the second edge after its fall (design failure note Ready before the output settled).
-     - run Q: wake_heavy_ready 31.8 to 33.2 us at 20 mA, and every wake-up run's ready 31.8 to 34.0 us after the output settled; sequencer rows ready_delay 33.05 clocks, ready_drop at most 1.95 clocks and ready_restart met at every corner; reset test 274 checks in 38 states. Run R: vin_late_ready at 20 mA, every corner (R_LATE)
+     - run Q: wake_heavy_ready 31.8 to 33.2 us at 20 mA, and every wake-up run's ready 31.8 to 34.0 us after the output settled; sequencer rows ready_delay 33.05 clocks, ready_drop at most 1.95 clocks and ready_restart met at every corner; reset test 274 checks in 38 states. Run R: vin_late_ready at 20 mA, 31.95 to 33.10 us over the three corners
    * - D9
      - With VIN arriving after the enables, bias good was true from about 1 V of VIN, before the core ran, because its delay node rested at 0 V and its preset only acted while BON was low.
      - unsafe in a listed case
@@ -282,11 +282,11 @@ The fixes of D7, D9, D10 and D13 add the output PGOOD to the regulator and the i
      - Ready gated by bias good could not see the output on a slow VIN ramp or through a dip of VIN.
      - unsafe
      - The power-good comparator of D7. Every current that can make it good comes from the running core, and a 3 MOhm resistor pulls its good node low without it, so a collapsed bias or a VIN below its headroom reads not good.
-     - run Q: pgood_rise 96.08 to 96.13 % and 95.59 to 96.74 % over five samples, pgood_fall 92.74 to 92.78 % and 92.23 to 93.28 %. Run R: R_DIPRAMP
+     - run Q: pgood_rise 96.08 to 96.13 % and 95.59 to 96.74 % over five samples, pgood_fall 92.74 to 92.78 % and 92.23 to 93.28 %. Run R: a dip of VIN to 1.5 V for 50 us at 10 mA took the output to 0.699 to 1.036 V, ready fell 1.11 to 1.82 us after power good and rose again 33.1 to 33.8 us after the output settled; on a 1 ms VIN ramp ready came 30.1 to 31.2 us after the output settled (VIN 2.28 V at slow_cold)
    * - D13
      - The VIN-late run of the wake-up bench ended at 440 us, before a ready that waits for the output.
      - blocked the new rows
      - That run ends at 480 us, and every wake-up run ends at least 35 us after its ready, with its final-value window in its last 10 us.
      - run Q: vin_late_peak at 10 mA, ready 33.1 to 33.8 us after the output settled at every corner
 
-D2's cases where the regulator's loop is open or saturated were run at slow_cold, 1 mA over the five mismatch samples in run R: wake-up, VIN arriving 200 us after the enable, VIN sagging from 2.7 to 1.5 V over 300 us and back, and recovery from a 50 us short. R_OPEN
+D2's cases where the regulator's loop is open or saturated were run at slow_cold, 1 mA over the five mismatch samples in run R: wake-up, VIN arriving 200 us after the enable, VIN sagging from 2.7 to 1.5 V over 300 us and back, and recovery from a 50 us short. No run latched or settled to another state: the peak output was 1.198 to 1.203 V in every case, ready followed the settled output by 33.1 to 34.3 us after wake-up, 33.2 to 33.4 us with VIN late, 26.2 to 28.4 us after the sag and 33.5 to 34.0 us after the short, and the output settled 86.7 to 99.4 us after the enable, 81.2 to 94.3 us after VIN arrived and 41.0 to 48.5 us after the short ended. Through the sag the output fell to 1.107 to 1.113 V, below power good's falling threshold, and was back within 2 % about 217 us before VIN had returned to 2.7 V, so that settling time is negative. The sign-off command would not judge a negative figure against its row's maximum without as_printed, which the configuration has had since, so the row open_sag_recover reads "not measured" in run R's record with its five figures in the record's own table.

@@ -197,7 +197,17 @@ The power-good comparator (lirreg_pgood) compares a tap of the divider with VREF
 
 The sequencer counts once gate_en is high. Ready rises when power_good has held for 32 clocks after its two flops (33.05 clocks from power_good's rise in the sequencer bench at every corner), the count restarts whenever power_good falls, and ready drops by the second clock edge after power_good falls (at most 1.95 clocks) while gate_en stays high. With the regulator, comparator and sequencer together in run Q, ready came 106 to 153 us after en at 10 mA and 31.8 to 34.0 us after the output settled within 2 % of its final value, in every wake-up run (0.1, 10 and 20 mA, and VIN arriving 200 us after en at 10 mA).
 
-OPEN_LOOP_PARAGRAPH
+The longer cases run outside CI in `make open-loop` (run R, commit 8ae173c, doc/open_loop.md), with the regulator, comparator and sequencer together, are given in the following table. In each, ready fell within two clocks of power good where the output left its window and rose again only after the output had settled within 2 %.
+
+| Case | slow_cold | tt | fast_hot |
+|---|---|---|---|
+| VIN 200 us after en, 20 mA: ready after the output settled | 31.95 us | 32.68 us | 33.10 us |
+| VIN to 1.5 V for 50 us at 10 mA: lowest output | 0.699 V | 0.828 V | 1.036 V |
+| the same: ready after power good fell | 1.82 us | 1.28 us | 1.11 us |
+| the same: ready again after the output settled | 33.76 us | 33.12 us | 33.31 us |
+| VIN from 0 over 1 ms with en high, 10 mA: ready after the output settled | 31.20 us | 30.98 us | 30.12 us |
+
+On the 1 ms ramp at slow_cold, ready came with VIN at 2.28 V. Over five mismatch samples at slow_cold and 1 mA, where the amplifier's own loop is largest, wake-up, VIN arriving late, a sag of VIN to 1.5 V and back over 620 us, and recovery from a 50 us short all settled without a peak above 1.203 V, and ready followed the output by 26.2 to 34.3 us in every run.
 
 ## 6 Verification
 
