@@ -10,11 +10,16 @@ DEMO    := build/demo
 
 all: build
 
-# ---- sequencer for d_cosim, and the drawn blocks (below) -----------------------
-build: build/sim/lirreg_sequencer.vvp layout
+# ---- sequencer for d_cosim, the model, and the drawn blocks (below) -----------------------
+build: build/sim/lirreg_sequencer.vvp build/model/lirreg.osdi layout
 
 build/sim/lirreg_sequencer.vvp: rtl/lirreg_sequencer.sv scripts/build_sequencer.sh
 	bash scripts/build_sequencer.sh
+
+# ---- regulator model ------------------------------------------------------------
+build/model/lirreg.osdi: model/lirreg.va
+	mkdir -p build/model
+	openvaf model/lirreg.va -o $@
 
 # ---- drawn blocks, each from its Magic script -------------------------------------
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
