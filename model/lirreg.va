@@ -12,8 +12,9 @@ module lirreg_va(VIN, VSS, VDDD, VREF, VOUT, BIAS_EN, AMP_EN, GATE_EN,
   electrical VIN, VSS, VDDD, VREF, VOUT, BIAS_EN, AMP_EN, GATE_EN;
   electrical TRIM0, TRIM1, TRIM2, TRIM3, PGOOD;
 
-  // states: bias, bias good, filtered share, amplifier drive, pass gate, power good
-  electrical bias, good, share, drive, gate, pg;
+  // states: bias, bias good, filtered share, amplifier drive, pass gate, power good,
+  // pass drain capacitance
+  electrical bias, good, share, drive, gate, pg, drain;
 
   // ---- divider and trim ---------------------------------------------------------
   parameter real divider_ratio    = 0.5        from (0:1);   // VFB / VOUT, code 0
@@ -27,30 +28,37 @@ module lirreg_va(VIN, VSS, VDDD, VREF, VOUT, BIAS_EN, AMP_EN, GATE_EN,
   parameter real pass_lambda      = 0.05       from [0:inf);  // 1/V
   parameter real sense_ratio      = 1000       from (0:inf);
   parameter real gate_cap         = 12e-12     from (0:inf);
+  parameter real drain_cap        = 5e-12      from (0:inf);
+  parameter real drain_res        = 1          from (0:inf);
 
-  // ---- current limit and fold-back ----------------------------------------------
-  parameter real limit            = 36e-3      from (0:inf);
-  parameter real foldback         = 0.72       from (0:1];    // share of the limit at VOUT = 0
-  parameter real fold_vout        = 0.8        from (0:inf);  // VOUT where the limit is whole
+  // ---- current limit: a follower clamp under the drive, folding back --------
+  parameter real clamp_floor      = 2.3;                      // drive where the clamp has clamp_conductance
+  parameter real clamp_conductance = 1e-6      from (0:inf);  // on the 1 pF drive node, A/V
+  parameter real clamp_slope      = 0.035      from (0:inf);  // V per e-fold of clamp current
+  parameter real fold_shift       = 0.05;                     // floor raised at VOUT = 0
+  parameter real fold_vout        = 0.8        from (0:inf);  // VOUT where the floor is lowest
 
-  // ---- amplifier against x = ln(filtered sense current / 1 uA) ----------------
+  // ---- amplifier against x = ln(filtered sense / 1 uA) and y = ln(sense / 1 uA)
   parameter real share_tau        = 30e-6      from (0:inf);
   parameter real share_min        = -3.0;                     // fitted range of x
   parameter real share_max        = 3.5;
-  parameter real offset0          = 0;                        // V at VFB, cubic in x
+  parameter real offset0          = 0;                        // V at VFB, cubic in y
   parameter real offset1          = 0;
   parameter real offset2          = 0;
   parameter real offset3          = 0;
+  parameter real slow0            = 0;                        // V per unit of x - y, linear in y
+  parameter real slow1            = 0;
   parameter real offset_vin       = 0;                        // V of offset per V of VIN
   parameter real fit_vin          = 3.3;
-  parameter real gain0            = 6.0;                      // ln of VFB-to-gate gain, quadratic in x
+  parameter real gain0            = 6.0;                      // ln of VFB-to-gate gain, quadratic in x and y
   parameter real gain1            = 0;
   parameter real gain2            = 0;
-  parameter real pole0            = 14.0;                     // ln of amplifier pole in Hz, quadratic in x
+  parameter real pole0            = 14.0;                     // ln of amplifier pole in Hz, quadratic in x and y
   parameter real pole1            = 0;
   parameter real pole2            = 0;
   parameter real drive_ref        = 2.0;                      // gate at zero input
-  parameter real input_range      = 0.1        from (0:inf);  // V, amplifier's linear input
+  parameter real most_light       = 1e-6       from (0:inf);  // largest drive current, lightest load
+  parameter real most_full        = 10e-6      from (0:inf);  // and at full load
 
   // ---- follower against y = ln(unfiltered sense current / 1 uA) -------------
   parameter real follower0        = 15.0;                     // ln of gate pole in Hz, quadratic in y
@@ -77,8 +85,8 @@ module lirreg_va(VIN, VSS, VDDD, VREF, VOUT, BIAS_EN, AMP_EN, GATE_EN,
 
   real vddd, en_bias, en_amp, en_gate, vin_ok, biased, bias_good, amp_on, released;
   real code, ratio, vfb, target;
-  real vsg, vsd, z, veff, channel, dropout, ceiling, overload, pass_current, sense, share_ua;
-  real x, y, offset, gain, pole, gm, go, vd, drive_rest;
+  real vsg, vsd, z, veff, channel, dropout, clamp_level, clamp, pass_current, sense, share_ua;
+  real x, y, offset, gain, gm, go, most, vd, drive_rest;
   real gate_pole, gm_follow, follow, pull_up;
   real good_now, threshold;
 
@@ -127,17 +135,17 @@ module lirreg_va(VIN, VSS, VDDD, VREF, VOUT, BIAS_EN, AMP_EN, GATE_EN,
     target = V(VREF, VSS) / ratio;
     I(VOUT, VSS) <+ V(VOUT, VSS) / divider_res;
 
-    // ---- pass device, with the limit folding back as VOUT falls ---------------
+    // ---- pass device ------------------------------------------------------------
     vsg     = V(VIN, gate);
     vsd     = V(VIN, VOUT);
     z       = (vsg - pass_vth) / (2 * pass_slope * $vt);
     veff    = 2 * pass_slope * $vt * (z > 40 ? z : ln(1 + exp(z)));
-    dropout = 2 * smooth_step(vsd / (0.5 * veff + 0.05)) - 1;
+    dropout = 2 * smooth_step(vsd / 0.05) - 1;
     channel = pass_beta * veff * veff * (1 + pass_lambda * abs(vsd));
-    ceiling = limit * (foldback + (1 - foldback) * clip(V(VOUT, VSS) / fold_vout, 0, 1));
-    overload = channel / ceiling;
-    pass_current = channel / sqrt(sqrt(1 + overload * overload * overload * overload)) * dropout;
+    pass_current = channel * dropout;
     I(VIN, VOUT) <+ pass_current;
+    I(VOUT, drain) <+ V(VOUT, drain) / drain_res;
+    I(drain) <+ ddt(drain_cap * V(drain));
 
     // ---- sense device and the share filter --------------------------------------
     sense    = max(pass_current, 0) / sense_ratio;
@@ -145,25 +153,40 @@ module lirreg_va(VIN, VSS, VDDD, VREF, VOUT, BIAS_EN, AMP_EN, GATE_EN,
     I(share) <+ V(share) - sense * 1e6;
     I(share) <+ ddt(share_tau * V(share));
 
-    // ---- error amplifier, gain and pole against the filtered share -------------
+    // ---- error amplifier ----------------------------------------------------------
+    // The pair's gm and the amplifier's largest current follow the filtered tail
+    // and sink shares (x). The output conductance follows the unfiltered current
+    // (y), because the load gate MG is set by the replica on the buffer's
+    // unfiltered pull-up, and so does most of the offset. The offset's slow part
+    // is zero once the filter has settled.
     x      = clip(ln(share_ua), share_min, share_max);
-    offset = offset0 + x * (offset1 + x * (offset2 + x * offset3))
+    y      = clip(ln(max(sense * 1e6, 1e-3)), share_min, share_max);
+    offset = offset0 + y * (offset1 + y * (offset2 + y * offset3))
+           + (slow0 + slow1 * y) * (x - y)
            + offset_vin * (V(VIN, VSS) - fit_vin);
-    gain   = exp(gain0 + x * (gain1 + x * gain2));
-    pole   = exp(pole0 + x * (pole1 + x * pole2));
+    gain   = exp(gain0 + y * (gain1 + y * gain2));
 
-    // drive is the gate the amplifier asks for, on a 1 pF node
-    go     = `M_TWO_PI * pole * 1e-12;
-    gm     = gain * go;
+    // drive is the gate the amplifier asks for, on a 1 pF node. After a load
+    // step the clamp below holds it until the shares have followed.
+    gm     = `M_TWO_PI * 1e-12 * exp(gain0 + x * (gain1 + x * gain2) + pole0 + x * (pole1 + x * pole2));
+    go     = gm / gain;
+    most   = most_light * pow(most_full / most_light, (x - share_min) / (share_max - share_min));
     vd     = V(VREF, VSS) + offset - vfb;
     drive_rest = amp_on * drive_ref + (1 - amp_on) * V(VIN, VSS);
-    I(drive) <+ amp_on * gm * input_range * (2 * smooth_step(vd / input_range) - 1);
+    I(drive) <+ amp_on * most * (2 * smooth_step(gm * vd / most) - 1);
     I(drive) <+ (V(drive) - drive_rest) * (amp_on * go + (1 - amp_on) * 1e-9);
     I(drive) <+ ddt(1e-12 * V(drive));
+
+    // The limit's follower clamp sources into the drive below its floor. It is
+    // exponential, so it already loads the drive near full load (the gain's fall
+    // at the top of the range) and stops the drive a little lower under overload.
+    clamp_level = clamp_floor + fold_shift * (1 - clip(V(VOUT, VSS) / fold_vout, 0, 1));
+    clamp = clamp_conductance * clamp_slope * limexp((clamp_level - V(drive)) / clamp_slope);
+    I(drive) <+ -amp_on * clamp;
     I(drive) <+ (1 - released) * V(drive, VIN) / clamp_res;
+    I(drive) <+ 1e-3 * (max(V(drive, VIN), 0) + min(V(drive, VSS), 0));
 
     // ---- follower onto the pass gate; its pull-up is the bias current ---------
-    y         = clip(ln(max(sense * 1e6, 1e-3)), share_min, share_max);
     gate_pole = exp(follower0 + y * (follower1 + y * follower2));
     gm_follow = `M_TWO_PI * gate_pole * gate_cap;
     pull_up   = max(V(bias), 0) * (pull_up_floor + pull_up_share * sense) + 1e-9;
@@ -173,6 +196,7 @@ module lirreg_va(VIN, VSS, VDDD, VREF, VOUT, BIAS_EN, AMP_EN, GATE_EN,
     I(gate) <+ -follow;
     I(gate) <+ ddt(gate_cap * V(gate));
     I(gate) <+ (1 - released) * V(gate, VIN) / clamp_res;
+    I(gate) <+ 1e-2 * (max(V(gate, VIN), 0) + min(V(gate, VSS), 0));
 
     // ---- output discharge while GATE_EN is low ----------------------------------
     I(VOUT, VSS) <+ (1 - en_gate) * V(VOUT, VSS) / discharge_res;
