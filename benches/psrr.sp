@@ -14,11 +14,14 @@ Rload    vout   0      {1.2/iload}
 
 .option method=gear rshunt=1e12
 .control
+set wr_singlescale
+set wr_vecnames
 alter vsupply ac = 1
 optran 0 0 0 50n 300u 50u
 ac dec 10 100 10meg
 let rejection = -db(v(vout) / v(vin))
 meas ac psrr_10k_db find rejection at=10k
 meas ac psrr_100k_db find rejection at=100k
+wrdata psrr.dat rejection
 .endc
 .end

@@ -51,7 +51,7 @@ Bshort   vout   0      I = v(vout) * v(vshort)
 .include stress_record.inc
 tran $&tstep $&tstop
 let tfinal = tstop - 10e-6
-wrdata wake.dat v(vout)
+wrdata wake.dat v(vout) v(pgood) v(ready)
 wrdata stress.dat $stress_nodes
 
 * inrush, en rises at 20 us
