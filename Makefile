@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/lirreg.toml
 DEMO    := build/demo
 
-.PHONY: all build layout demo test signoff crossings open-loop extracted clean
+.PHONY: all build layout demo test signoff crossings open-loop extracted curves clean
 
 all: build
 
@@ -75,6 +75,20 @@ extracted: build
 	tclsh scripts/extracted_record.tcl \
 	    $(SCHEMATIC)/spec/table.md "$(SCHEMATIC_RUN)" \
 	    build/signoff/lirreg/spec/table.md "$(EXTRACTED_RUN)" doc/extracted.md
+
+# ---- datasheet curves from a whole sign-off run --------------------------------
+# RUN names the run in each plot's caption. PSRR_DIR and WAKE_DIR, each with
+# its own PSRR_RUN or WAKE_RUN, take those two benches from a signoff sim
+# folder in place of SIGNOFF_DIR.
+#   make curves RUN="run S, CI of 04a500a" SIGNOFF_DIR=/path/to/build/signoff/lirreg
+SIGNOFF_DIR ?= build/signoff/lirreg
+
+curves:
+	@test -n "$(RUN)" || { echo "make curves: RUN must name the sign-off run" >&2; exit 1; }
+	$(PYTHON) scripts/plot_curves.py --config $(CONFIG) --signoff "$(SIGNOFF_DIR)" --run "$(RUN)" \
+	    $(if $(PSRR_DIR),--psrr "$(PSRR_DIR)" --psrr-run "$(PSRR_RUN)") \
+	    $(if $(WAKE_DIR),--wakeup "$(WAKE_DIR)" --wakeup-run "$(WAKE_RUN)") \
+	    --out doc
 
 clean:
 	rm -rf build
