@@ -204,13 +204,16 @@ if {[printed $text gate_start] - [printed $text gate_end] < 0.05} {
     return -code error "the slew run moved the gate only [expr {[printed $text gate_start] - [printed $text gate_end]}] V"
 }
 
-# limit and fold-back, the output held by a source
+# limit and fold-back, the output held by a source from 50 mV up; the first
+# point's operating point comes from the transient ramp, with the bias started
 simulate limit [join [list $bench_top {
 Vforce vout 0 1.1
+.option method=trap rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames
-dc vforce 0 1.1 0.05
+optran 0 0 0 50n 200u 50u
+dc vforce 0.05 1.1 0.05
 wrdata limit.dat i(vforce) v(xdut.gate)
 .endc
 }] \n]
@@ -218,6 +221,12 @@ set limit_data [measure::read_wrdata [file join $folder limit.dat]]
 set limit_vout [dict get $limit_data x]
 set limit_current [measure::vector $limit_data i(vforce) real]
 set limit_gate [measure::vector $limit_data v(xdut.gate) real]
+set largest [tcl::mathfunc::max {*}$limit_current]
+foreach level $limit_vout current $limit_current {
+    if {$current < 0.1 * $largest} {
+        return -code error "the limit sweep found the regulator off at VOUT = $level V ([expr {$current * 1e3}] mA)"
+    }
+}
 
 # ------------------------------------------------------------------------------
 # Pass device and sense
@@ -407,12 +416,12 @@ set input_range [expr {sqrt($low * $high)}]
 set most_light [expr {$slew_light * 1e-12}]
 set most_full [expr {$gm_full * $input_range}]
 
-# fold-back: the floor rises as VOUT falls
-set fold_shift [expr {[lindex $limit_gate 0] - $gate_forced}]
-set fold_vout 0.8
+# fold-back: the floor rises as VOUT falls, and is released where the gate
+# first comes within a tenth of the shift of its level at 1.1 V
+set fold_shift [expr {max([lindex $limit_gate 0] - $gate_forced, 0)}]
+set fold_vout 0.1
 if {$fold_shift > 0} {
-    lassign [fit::crossing $limit_vout $limit_gate [expr {$gate_forced + 0.5 * $fold_shift}]] half_vout
-    set fold_vout [expr {max(2 * $half_vout, 0.1)}]
+    lassign [fit::crossing $limit_vout $limit_gate [expr {$gate_forced + 0.1 * $fold_shift}]] fold_vout
 }
 
 # static offset at each load, and its slow part: slow (x_filtered - x) sets
@@ -525,7 +534,7 @@ report offset_fit_error_uv [expr {1e6 * $offset_error}]
 foreach load $loads {
     set tag [format %gm [expr {$load * 1e3}]]
     report fast_gain_db_$tag [expr {20 * log10([dict get $op $load gain])}]
-    report dc_gain_db_$tag [expr {20 * log10([dict get $op $load dc])}]
+    report dc_gain_$tag [dict get $op $load dc]
     report amplifier_pole_khz_$tag [expr {1e-3 * [dict get $op $load fa]}]
     report gate_pole_khz_$tag [expr {1e-3 * [dict get $op $load fg]}]
 }

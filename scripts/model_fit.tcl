@@ -309,7 +309,7 @@ proc fit::poles {frequencies measured} {
 
 proc fit::filter_cost {frequencies measured gain fa fg dc parameters} {
     set fs [expr {exp([lindex $parameters 0])}]
-    response_error $frequencies $measured [list $gain $fa $fg 1.0 [expr {$dc / $gain}] $fs]
+    response_error $frequencies $measured [list $gain $fa $fg 1.0 [expr {double($dc) / $gain}] $fs]
 }
 
 # Corner of the share filter (Hz), with the fast gain, the poles and the DC
