@@ -204,23 +204,36 @@ if {[printed $text gate_start] - [printed $text gate_end] < 0.05} {
     return -code error "the slew run moved the gate only [expr {[printed $text gate_start] - [printed $text gate_end]}] V"
 }
 
-# limit and fold-back, the output held by a source from 50 mV up; the first
-# point's operating point comes from the transient ramp, with the bias started
+# limit and fold-back, the output held by a source and ramped down from 1.1 V
+# to 50 mV over 100 us; a DC sweep can land on the bias's off state. The
+# output capacitor's current is added back to the source's.
 simulate limit [join [list $bench_top {
-Vforce vout 0 1.1
+Vforce vout 0 PWL(0 1.1 20u 1.1 120u 0.05)
 .option method=trap rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames
 optran 0 0 0 50n 200u 50u
-dc vforce 0.05 1.1 0.05
-wrdata limit.dat i(vforce) v(xdut.gate)
+tran 50n 120u
+linearize
+let pass_out = i(vforce) + i(lesl)
+wrdata limit.dat v(vout) pass_out v(xdut.gate)
 .endc
 }] \n]
 set limit_data [measure::read_wrdata [file join $folder limit.dat]]
-set limit_vout [dict get $limit_data x]
-set limit_current [measure::vector $limit_data i(vforce) real]
-set limit_gate [measure::vector $limit_data v(xdut.gate) real]
+set ramp_times [dict get $limit_data x]
+set ramp_vout [measure::vector $limit_data v(vout) real]
+set ramp_current [measure::vector $limit_data pass_out real]
+set ramp_gate [measure::vector $limit_data v(xdut.gate) real]
+set limit_vout {}
+set limit_current {}
+set limit_gate {}
+for {set step 0} {$step <= 21} {incr step} {
+    set time [expr {120e-6 - $step * 100e-6 / 21.0}]
+    lappend limit_vout [fit::at $ramp_times $ramp_vout $time]
+    lappend limit_current [fit::at $ramp_times $ramp_current $time]
+    lappend limit_gate [fit::at $ramp_times $ramp_gate $time]
+}
 set largest [tcl::mathfunc::max {*}$limit_current]
 foreach level $limit_vout current $limit_current {
     if {$current < 0.1 * $largest} {
