@@ -165,9 +165,8 @@ proc deck {folder name options} {
 
     set text "lirreg logic bench, run $name
 .include \"$header\"
-.param iload=10m ileak=0.1m rdamp=1 half={vddd/2}
+.param iload=10m half={vddd/2}
 .csparam half={half}
-.csparam rdamp={rdamp}
 .csparam tstop_run=[seconds [dict get $options stop]]
 .include \"[file join $folder sequencer.inc]\"
 "
@@ -184,22 +183,8 @@ proc deck {folder name options} {
 
 Nreg vin 0 vddd vref vout bias_en amp_en gate_en trim0 trim1 trim2 trim3 pgood lirreg_tt
 
-* core load
-* The core draws 10 mA once ready releases it, through a 1 us edge, and 0.1 mA
-* before. The model of lirreg_tt.mod cannot start into 10 mA, see
-* doc/failures/model-start-under-load.md.
-Rcore    ready  core   10k
-Ccore    core   0      100p
-Bload    vout   0      I = ({ileak} + ({iload} - {ileak}) * min(max(v(core) / {vddd}, 0), 1))
-+                          * min(1, max(v(vout), 0) / 0.6)
-
-* output damping
-* The model puts no capacitance on VOUT, which then meets the capacitor only
-* through its 0.5 nH, and the transient stopped with timestep too small as
-* GATE_EN fell with the output charged. A bare 10 pF rang at 2 GHz and crawled.
-* 1 nF through 1 Ohm damps the node, and its current is counted in i_cap.
-Rdamp    vout   ndamp  {rdamp}
-Cdamp    ndamp  0      1n
+* load, 10 mA from the start
+Bload    vout   0      I = {iload} * min(1, max(v(vout), 0) / 0.6)
 
 * level-shifter and core input stand-ins
 Xload_bias  bias_n  bias_en  vddd 0 sg13g2_inv_1
@@ -226,14 +211,14 @@ Xseq     clk rst_n en pgood vddd 0 bias_en amp_en gate_en ready lirreg_seq
     }
     append text "
 .save v(en) v(rst_n) v(bias_en) v(amp_en) v(gate_en) v(ready) v(pgood) v(vout) v(vin) v(vddd)
-.save v(ndamp) i(lesl) @bload\[i\]
+.save i(lesl) @bload\[i\]
 .tran [seconds $time_step] [seconds [dict get $options stop]]
 
 .control
 set wr_singlescale
 set wr_vecnames
 [control [dict get $options stops]]
-let i_cap = i(lesl) + (v(vout) - v(ndamp)) / rdamp
+let i_cap = i(lesl)
 let i_load = @bload\[i\]
 wrdata $name.dat en rst_n bias_en amp_en gate_en ready pgood vout vin vddd i_cap i_load
 if length(time) lt $point_limit

@@ -9,6 +9,12 @@ source [file join $here model_fit.tcl]
 
 set root [file dirname $here]
 
+# --blocks runs the divider and pass-device benches only
+set blocks_only [expr {$argv eq "--blocks"}]
+if {!$blocks_only && [llength $argv]} {
+    return -code error "usage: model_bench.tcl ?--blocks?"
+}
+
 # loads of the forward sweep, A
 set loads {0.2e-3 1e-3 5e-3 20e-3}
 set mid_load 5e-3
@@ -128,120 +134,6 @@ set divider_res  [expr {1.2 / [printed $text current_low]}]
 set ratio_fit    [expr {$ratio_low + $fit_code * $divider_step}]
 
 # ------------------------------------------------------------------------------
-# Forward path: the output driven, the loop closed only through the source
-# ------------------------------------------------------------------------------
-
-set bench_top [join [list $cells \
-    ".param en_level={vddd}" \
-    ".include \"$root/benches/fixture.inc\"" \
-    ".include \"$root/benches/static_enables.inc\"" \
-    "Xdut vin 0 vddd vref vout bias_en amp_en gate_en trim0 trim1 trim2 trim3 pgood lirreg" \
-    "Cpgood pgood 0 5f"] \n]
-
-# Gmin and source stepping stall on the whole regulator, so its operating
-# point comes from a transient ramp, as in the loop bench. The current injected
-# at VOUT sees the loop closed, and v(gate)/v(vout) is the forward path alone.
-set lines {}
-set index 0
-foreach load $loads {
-    set plot [expr {$index + 1}]
-    lappend lines "alter rload = [expr {1.2 / $load}]" \
-                  "ac dec 20 10 20meg" \
-                  "let vout$index = op$plot.v(vout)" \
-                  "let gate$index = op$plot.v(xdut.gate)" \
-                  "let supply$index = -op$plot.i(vsupply)" \
-                  "print vout$index gate$index supply$index" \
-                  "wrdata ac$index.dat v(xdut.gate) v(vout)"
-    incr index
-}
-set text [simulate forward [join [list $bench_top {
-Rload vout 0 1k
-Iinj  0 vout 0 ac 1
-.option method=trap rshunt=1e12
-.control
-set wr_singlescale
-set wr_vecnames
-set keepopinfo
-optran 0 0 0 50n 200u 50u
-} [join $lines \n] {
-.endc
-}] \n]]
-
-set index 0
-foreach load $loads {
-    set vout [printed $text vout$index]
-    dict set op $load [dict create vout $vout gate [printed $text gate$index] \
-                           supply [printed $text supply$index] current [expr {$vout * $load / 1.2}]]
-    incr index
-}
-
-# amplifier slew at the lightest load: the output held by a source at its
-# level there, then dropped 40 mV in 10 ns, which steers the pair fully
-set light_vout [dict get $op [lindex $loads 0] vout]
-set light_dropped [expr {$light_vout - 0.04}]
-set text [simulate slew [join [list $bench_top [subst -nocommands {
-Vforce vout 0 PWL(0 $light_vout 1u $light_vout 1.01u $light_dropped)
-.option method=trap rshunt=1e12
-.control
-set wr_singlescale
-set wr_vecnames
-optran 0 0 0 50n 200u 50u
-tran 5n 4u
-meas tran gate_before find v(xdut.gate) at=0.99u
-meas tran gate_after find v(xdut.gate) at=4u
-let gate_start = gate_before
-let gate_end = gate_after
-let gate_high = gate_start - 0.3 * (gate_start - gate_end)
-let gate_low = gate_start - 0.7 * (gate_start - gate_end)
-meas tran time_high when v(xdut.gate)=gate_high fall=1
-meas tran time_low when v(xdut.gate)=gate_low fall=1
-let slew_v_per_us = 0.4 * (gate_start - gate_end) / (time_low - time_high) / 1e6
-print gate_start gate_end slew_v_per_us
-.endc
-}]] \n]]
-set slew_light [expr {1e6 * [printed $text slew_v_per_us]}]
-if {[printed $text gate_start] - [printed $text gate_end] < 0.05} {
-    return -code error "the slew run moved the gate only [expr {[printed $text gate_start] - [printed $text gate_end]}] V"
-}
-
-# limit and fold-back, the output held by a source and ramped down from 1.1 V
-# to 50 mV over 100 us; a DC sweep can land on the bias's off state. The
-# output capacitor's current is added back to the source's.
-simulate limit [join [list $bench_top {
-Vforce vout 0 PWL(0 1.1 20u 1.1 120u 0.05)
-.option method=trap rshunt=1e12
-.control
-set wr_singlescale
-set wr_vecnames
-optran 0 0 0 50n 200u 50u
-tran 50n 120u
-linearize
-let pass_out = i(vforce) + i(lesl)
-wrdata limit.dat v(vout) pass_out v(xdut.gate)
-.endc
-}] \n]
-set limit_data [measure::read_wrdata [file join $folder limit.dat]]
-set ramp_times [dict get $limit_data x]
-set ramp_vout [measure::vector $limit_data v(vout) real]
-set ramp_current [measure::vector $limit_data pass_out real]
-set ramp_gate [measure::vector $limit_data v(xdut.gate) real]
-set limit_vout {}
-set limit_current {}
-set limit_gate {}
-for {set step 0} {$step <= 21} {incr step} {
-    set time [expr {120e-6 - $step * 100e-6 / 21.0}]
-    lappend limit_vout [fit::at $ramp_times $ramp_vout $time]
-    lappend limit_current [fit::at $ramp_times $ramp_current $time]
-    lappend limit_gate [fit::at $ramp_times $ramp_gate $time]
-}
-set largest [tcl::mathfunc::max {*}$limit_current]
-foreach level $limit_vout current $limit_current {
-    if {$current < 0.1 * $largest} {
-        return -code error "the limit sweep found the regulator off at VOUT = $level V ([expr {$current * 1e3}] mA)"
-    }
-}
-
-# ------------------------------------------------------------------------------
 # Pass device and sense
 # ------------------------------------------------------------------------------
 
@@ -301,6 +193,130 @@ print gate_cap
 .endc
 }]] \n]]
 set gate_cap [expr {[printed $text gate_cap] + 1e-12}]
+
+# the block figures alone, for the row on the sense ratio
+if {$blocks_only} {
+    report sense_ratio $sense_ratio
+    report pass_vth_v $pass_vth
+    report pass_fit_error_pct [expr {100 * (exp($pass_error) - 1)}]
+    report gate_cap_pf [expr {1e12 * $gate_cap}]
+    report divider_ratio $ratio_fit
+    exit 0
+}
+
+# ------------------------------------------------------------------------------
+# Forward path: the output driven, the loop closed only through the source
+# ------------------------------------------------------------------------------
+
+set bench_top [join [list $cells \
+    ".param en_level={vddd}" \
+    ".include \"$root/benches/fixture.inc\"" \
+    ".include \"$root/benches/static_enables.inc\"" \
+    "Xdut vin 0 vddd vref vout bias_en amp_en gate_en trim0 trim1 trim2 trim3 pgood lirreg" \
+    "Cpgood pgood 0 5f"] \n]
+
+# Gmin and source stepping stall on the whole regulator, so its operating
+# point comes from a transient ramp, as in the loop bench. The current injected
+# at VOUT sees the loop closed, and v(gate)/v(vout) is the forward path alone.
+set lines {}
+set index 0
+foreach load $loads {
+    set plot [expr {$index + 1}]
+    lappend lines "alter rload = [expr {1.2 / $load}]" \
+                  "ac dec 20 10 20meg" \
+                  "let vout$index = op$plot.v(vout)" \
+                  "let gate$index = op$plot.v(xdut.gate)" \
+                  "let supply$index = -op$plot.i(vsupply)" \
+                  "print vout$index gate$index supply$index" \
+                  "wrdata ac$index.dat v(xdut.gate) v(vout)"
+    incr index
+}
+set text [simulate forward [join [list $bench_top {
+Rload vout 0 1k
+Iinj  0 vout 0 ac 1
+.option method=trap rshunt=1e12
+.control
+set wr_singlescale
+set wr_vecnames
+set keepopinfo
+optran 0 0 0 50n 100u 50u
+} [join $lines \n] {
+.endc
+}] \n]]
+
+set index 0
+foreach load $loads {
+    set vout [printed $text vout$index]
+    dict set op $load [dict create vout $vout gate [printed $text gate$index] \
+                           supply [printed $text supply$index] current [expr {$vout * $load / 1.2}]]
+    incr index
+}
+
+# amplifier slew at the lightest load: the output held by a source at its
+# level there, then dropped 40 mV in 10 ns, which steers the pair fully
+set light_vout [dict get $op [lindex $loads 0] vout]
+set light_dropped [expr {$light_vout - 0.04}]
+set text [simulate slew [join [list $bench_top [subst -nocommands {
+Vforce vout 0 PWL(0 $light_vout 1u $light_vout 1.01u $light_dropped)
+.option method=trap rshunt=1e12
+.control
+set wr_singlescale
+set wr_vecnames
+optran 0 0 0 50n 100u 50u
+tran 5n 4u
+meas tran gate_before find v(xdut.gate) at=0.99u
+meas tran gate_after find v(xdut.gate) at=4u
+let gate_start = gate_before
+let gate_end = gate_after
+let gate_high = gate_start - 0.3 * (gate_start - gate_end)
+let gate_low = gate_start - 0.7 * (gate_start - gate_end)
+meas tran time_high when v(xdut.gate)=gate_high fall=1
+meas tran time_low when v(xdut.gate)=gate_low fall=1
+let slew_v_per_us = 0.4 * (gate_start - gate_end) / (time_low - time_high) / 1e6
+print gate_start gate_end slew_v_per_us
+.endc
+}]] \n]]
+set slew_light [expr {1e6 * [printed $text slew_v_per_us]}]
+if {[printed $text gate_start] - [printed $text gate_end] < 0.05} {
+    return -code error "the slew run moved the gate only [expr {[printed $text gate_start] - [printed $text gate_end]}] V"
+}
+
+# limit and fold-back, the output held by a source and ramped down from 1.1 V
+# to 50 mV over 100 us; a DC sweep can land on the bias's off state. The
+# output capacitor's current is added back to the source's.
+simulate limit [join [list $bench_top {
+Vforce vout 0 PWL(0 1.1 20u 1.1 120u 0.05)
+.option method=trap rshunt=1e12
+.control
+set wr_singlescale
+set wr_vecnames
+optran 0 0 0 50n 100u 50u
+tran 50n 120u
+linearize
+let pass_out = i(vforce) + i(lesl)
+wrdata limit.dat v(vout) pass_out v(xdut.gate)
+.endc
+}] \n]
+set limit_data [measure::read_wrdata [file join $folder limit.dat]]
+set ramp_times [dict get $limit_data x]
+set ramp_vout [measure::vector $limit_data v(vout) real]
+set ramp_current [measure::vector $limit_data pass_out real]
+set ramp_gate [measure::vector $limit_data v(xdut.gate) real]
+set limit_vout {}
+set limit_current {}
+set limit_gate {}
+for {set step 0} {$step <= 21} {incr step} {
+    set time [expr {120e-6 - $step * 100e-6 / 21.0}]
+    lappend limit_vout [fit::at $ramp_times $ramp_vout $time]
+    lappend limit_current [fit::at $ramp_times $ramp_current $time]
+    lappend limit_gate [fit::at $ramp_times $ramp_gate $time]
+}
+set largest [tcl::mathfunc::max {*}$limit_current]
+foreach level $limit_vout current $limit_current {
+    if {$current < 0.1 * $largest} {
+        return -code error "the limit sweep found the regulator off at VOUT = $level V ([expr {$current * 1e3}] mA)"
+    }
+}
 
 # ------------------------------------------------------------------------------
 # Forward path at each load: small-signal response from VOUT to the gate

@@ -10,9 +10,4 @@ The model puts no capacitance on VOUT, which meets the output capacitor only thr
 
 ## Fix
 
-In the bench only, because the model and its card are not the bench's to change:
-
-- The load is the core, which ready releases. It draws 0.1 mA before ready and 10 mA after it, through a 1 us edge (10 kOhm and 100 pF from ready).
-- 1 nF through 1 Ohm from VOUT to VSS damps the node. Its current is counted with the capacitor's in the discharge check.
-
-Every check of the bench still runs. In `signoff sim signoff/lirreg.toml logic_bench -j 2` on 8705e9d, at tt with the Verilog-A model and the sequencer's RTL (no transistor-level block), all 204 checks passed. The output settled at 1.2286 V under 10 mA at the end of the normal run, and each of the eight rises of ready found it 0.26 to 0.28 % above that. The model should bound the drive and the gate between VSS and VIN, take the dropout from vsd without veff, and carry the pass device's output capacitance with some resistance. With those, the load can be applied from the start.
+The bench first worked round both, with a load that ready released (0.1 mA before, 10 mA after) and 1 nF through 1 Ohm on VOUT. The model was then changed: the drive and the gate are held between VSS and VIN, the dropout factor is tanh(vsd / 50 mV) with no overdrive term, and the pass device's drain carries 5 pF through 1 Ohm. With the card fitted by the model bench at tt (model/lirreg_tt.mod), the bench loads the output with 10 mA from the start and has no damping network. In `signoff sim signoff/lirreg.toml logic_bench` on the work tree after 57c8d41, all 204 checks passed and ready rose 108.5 us after en in the normal run.
