@@ -231,6 +231,14 @@ foreach load $loads {
                   "wrdata ac$index.dat v(xdut.gate) v(vout)"
     incr index
 }
+
+# line: VIN moved 0.3 V toward the middle of its range at the mid load
+set line_step [expr {$vdd < 3.15 ? 0.3 : -0.3}]
+lappend lines "alter vsupply dc = [expr {$vdd + $line_step}]" \
+              "alter rload = [expr {1.2 / $mid_load}]" \
+              "op" \
+              "let vout_line = v(vout)" \
+              "print vout_line"
 set text [simulate forward [join [list $bench_top {
 Rload vout 0 1k
 Iinj  0 vout 0 ac 1
@@ -251,6 +259,7 @@ foreach load $loads {
                            supply [printed $text supply$index] current [expr {$vout * $load / 1.2}]]
     incr index
 }
+set vout_line [printed $text vout_line]
 
 # amplifier slew at the lightest load: the output held by a source at its
 # level there, then dropped 40 mV in 10 ns, which steers the pair fully
@@ -474,6 +483,10 @@ foreach x $xs value $offsets {
     set offset_error [expr {max($offset_error, abs([fit::evaluate $offset $x] - $value))}]
 }
 
+# line: the offset moves VFB by what the gain alone leaves of the VIN step
+lassign [amplifier [lindex $xs [lsearch $loads $mid_load]]] gain_mid
+set offset_vin [expr {$ratio_fit * ($vout_line - [dict get $op $mid_load vout]) / $line_step - 1.0 / $gain_mid}]
+
 set card [dict create \
     divider_ratio $ratio_low divider_step $divider_step divider_res $divider_res \
     pass_vth $pass_vth pass_beta $pass_beta pass_slope $pass_slope pass_lambda $pass_lambda \
@@ -484,7 +497,7 @@ set card [dict create \
     share_tau $share_tau share_min [lindex $xs 0] share_max [lindex $xs end] \
     offset0 [lindex $offset 0] offset1 [lindex $offset 1] offset2 [lindex $offset 2] offset3 [lindex $offset 3] \
     slow0 [lindex $slow_fit 0] slow1 [lindex $slow_fit 1] \
-    fit_vin $vdd \
+    offset_vin $offset_vin fit_vin $vdd \
     gain0 [lindex $gain_fit 0] gain1 [lindex $gain_fit 1] gain2 [lindex $gain_fit 2] \
     pole0 [lindex $pole_fit 0] pole1 [lindex $pole_fit 1] pole2 [lindex $pole_fit 2] \
     drive_ref $drive_ref \
@@ -551,6 +564,7 @@ report undershoot_error_pct [expr {100 * abs($model_undershoot - $undershoot) / 
 report overshoot_mv $overshoot
 report model_overshoot_mv $model_overshoot
 report regulation_mv $regulation
+report line_mv_per_v [expr {1e3 * ($vout_line - [dict get $op $mid_load vout]) / $line_step}]
 report model_regulation_mv $model_regulation
 report sense_ratio $sense_ratio
 report pass_vth_v $pass_vth
