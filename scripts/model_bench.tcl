@@ -247,7 +247,7 @@ Iinj  0 vout 0 ac 1
 set wr_singlescale
 set wr_vecnames
 set keepopinfo
-optran 0 0 0 50n 100u 50u
+optran 0 0 0 50n 200u 50u
 } [join $lines \n] {
 .endc
 }] \n]]
@@ -255,6 +255,9 @@ optran 0 0 0 50n 100u 50u
 set index 0
 foreach load $loads {
     set vout [printed $text vout$index]
+    if {abs($vout - 1.2) > 0.024} {
+        return -code error "the operating point at [expr {$load * 1e3}] mA is out of regulation: VOUT = $vout V"
+    }
     dict set op $load [dict create vout $vout gate [printed $text gate$index] \
                            supply [printed $text supply$index] current [expr {$vout * $load / 1.2}]]
     incr index
@@ -271,7 +274,7 @@ Vforce vout 0 PWL(0 $light_vout 1u $light_vout 1.01u $light_dropped)
 .control
 set wr_singlescale
 set wr_vecnames
-optran 0 0 0 50n 100u 50u
+optran 0 0 0 50n 200u 50u
 tran 5n 4u
 meas tran gate_before find v(xdut.gate) at=0.99u
 meas tran gate_after find v(xdut.gate) at=4u
@@ -299,7 +302,7 @@ Vforce vout 0 PWL(0 1.1 20u 1.1 120u 0.05)
 .control
 set wr_singlescale
 set wr_vecnames
-optran 0 0 0 50n 100u 50u
+optran 0 0 0 50n 200u 50u
 tran 50n 120u
 linearize
 let pass_out = i(vforce) + i(lesl)
