@@ -117,7 +117,7 @@ The following table is signoff's spec/table.md from the sign-off run inside .ci/
 
 ## Tools
 
-The project needs ngspice 45 with the IHP SG13G2 PDK under PDK_ROOT, Magic (the drawn blocks are built by `make layout`), Icarus Verilog, Tcl 8.6 with tcllib, OpenROAD and Yosys with the stock OpenROAD flow under FLOW_HOME, Python 3 with pytest, matplotlib and KLayout's Python module (the project's own rule script), and the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository. Only the last line of `signoff run`, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that every item that fails is listed in signoff/pending.
+The project needs ngspice 45 with the IHP SG13G2 PDK under PDK_ROOT, Magic (the drawn blocks are built by `make layout`), OpenVAF 23.5 (the Verilog-A model is compiled by `make build`), Icarus Verilog, Tcl 8.6 with tcllib, OpenROAD and Yosys with the stock OpenROAD flow under FLOW_HOME, Python 3 with pytest, matplotlib and KLayout's Python module (the project's own rule script), and the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository. Only the last line of `signoff run`, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that every item that fails is listed in signoff/pending.
 
 ## Set-up
 
@@ -142,10 +142,11 @@ The following table lists where each part lives.
 | layout/ | one Magic script per drawn block (error amplifier, buffer, adaptive mirror), run by `make layout` into build/layout/ |
 | crossings/ | configuration of `make crossings`, outside CI |
 | openloop/ | configuration of `make open-loop`, outside CI: the cases that open the regulator's loop, over mismatch, and ready against VIN arriving late, dipping and ramping |
+| model/ | lirreg.va, the regulator's Verilog-A model, and lirreg_tt.mod, its card at tt written by `make model-card` |
 | rtl/ | lirreg_sequencer.sv |
 | flow/ | settings and constraints of the sequencer's stock OpenROAD flow |
 | benches/ | ngspice benches run by the sign-off, and the sequencer's reset test in Icarus |
-| scripts/ | measurement post-scripts (Tcl), trim routine (Python), sequencer build, reset test and flow, plot |
+| scripts/ | measurement post-scripts (Tcl), model bench and its fits, logic bench, trim routine (Python), sequencer build, reset test and flow, plots |
 | tests/ | tests of the measurement code, trim routine, reset test and flow readers, planted faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review, sizing runs and design failures |
+| doc/ | datasheet and its curves, design review, model records, sizing runs and design failures |
