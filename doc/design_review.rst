@@ -109,7 +109,7 @@ The three cases of the second review were each run on the circuit as it stood. T
 4 Left open
 -----------
 
-Between 20 and 40 mA the ceilings freeze the amplifier and gate poles while the crossover still rises. No loop run at 30 mA has been made yet. Ready follows a count and cannot see VIN, so the datasheet requires VIN before enable.
+Between 20 and 40 mA the ceilings freeze the amplifier and gate poles while the crossover still rises. The transistor loop bench runs up to 20 mA, and the margin at 30 mA is given by the model's record only (doc/model_records.md, section 8). Ready now follows the output through the power-good comparator (section 7, D7), so VIN may come before or after the enable.
 
 5 Review of the first cut
 -------------------------
@@ -182,8 +182,8 @@ A circuit fault is planted with the adaptive shares left out of the amplifier (t
    * - C10
      - Static load regulation is most of the undershoot, so the model's agreement must carry it.
      - blocks the model
-     - Open: the Verilog-A model is not built in this release.
-     - model_agreement, in signoff/pending
+     - The model carries the gain, its pole and the offset against the unfiltered sense current, the pair's gm and largest current against the filtered share, the slow part of the offset from the filter's state, the line sensitivity, and the limit's clamp, all fitted at the corner from block runs (section 8).
+     - model_agreement at every corner, section 8
    * - C11
      - Trim routine aims 3 mV below 1.2 V.
      - minor
