@@ -22,6 +22,9 @@ module lirreg_va(VIN, VSS, VDDD, VREF, VOUT, BIAS_EN, AMP_EN, GATE_EN,
   parameter real divider_res      = 250e3      from (0:inf);
 
   // ---- pass device and sense ----------------------------------------------------
+  // The card is fitted at one corner, so its temperature is a parameter and the
+  // simulator's own is not used.
+  parameter real fit_temp         = 27         from (-273.15:inf); // C
   parameter real pass_vth         = 0.75;
   parameter real pass_beta        = 0.08       from (0:inf);  // A/V^2
   parameter real pass_slope       = 1.4        from (0.5:5);  // subthreshold n
@@ -85,7 +88,7 @@ module lirreg_va(VIN, VSS, VDDD, VREF, VOUT, BIAS_EN, AMP_EN, GATE_EN,
 
   real vddd, en_bias, en_amp, en_gate, vin_ok, biased, bias_good, amp_on, released;
   real code, ratio, vfb, target;
-  real vsg, vsd, z, veff, channel, dropout, clamp_level, clamp, pass_current, sense, share_ua;
+  real thermal, vsg, vsd, z, veff, channel, dropout, clamp_level, clamp, pass_current, sense, share_ua;
   real x, y, offset, gain, gm, go, most, vd, drive_rest;
   real gate_pole, gm_follow, follow, pull_up;
   real good_now, threshold;
@@ -95,6 +98,19 @@ module lirreg_va(VIN, VSS, VDDD, VREF, VOUT, BIAS_EN, AMP_EN, GATE_EN,
     input v;
     real v;
     smooth_step = 0.5 * (1 + tanh(min(max(v, -20), 20)));
+  endfunction
+
+  // Polynomial in v over the fitted range, carried on by its tangent for up to
+  // 1.5 beyond either end and flat past that.
+  analog function real curve;
+    input v, low, high, c0, c1, c2, c3, c4, c5;
+    real v, low, high, c0, c1, c2, c3, c4, c5, inside, reach;
+    begin
+      reach  = min(max(v, low - 1.5), high + 1.5);
+      inside = min(max(v, low), high);
+      curve  = c0 + inside * (c1 + inside * (c2 + inside * (c3 + inside * (c4 + inside * c5))))
+             + (reach - inside) * (c1 + inside * (2 * c2 + inside * (3 * c3 + inside * (4 * c4 + inside * 5 * c5))));
+    end
   endfunction
 
   analog function real logic;
@@ -138,8 +154,9 @@ module lirreg_va(VIN, VSS, VDDD, VREF, VOUT, BIAS_EN, AMP_EN, GATE_EN,
     // ---- pass device ------------------------------------------------------------
     vsg     = V(VIN, gate);
     vsd     = V(VIN, VOUT);
-    z       = (vsg - pass_vth) / (2 * pass_slope * $vt);
-    veff    = 2 * pass_slope * $vt * (z > 40 ? z : ln(1 + exp(z)));
+    thermal = `P_K * (fit_temp + 273.15) / `P_Q;
+    z       = (vsg - pass_vth) / (2 * pass_slope * thermal);
+    veff    = 2 * pass_slope * thermal * (z > 40 ? z : ln(1 + exp(z)));
     dropout = 2 * smooth_step(vsd / 0.05) - 1;
     channel = pass_beta * veff * veff * (1 + pass_lambda * abs(vsd));
     pass_current = channel * dropout;
@@ -157,20 +174,20 @@ module lirreg_va(VIN, VSS, VDDD, VREF, VOUT, BIAS_EN, AMP_EN, GATE_EN,
     // The pair's gm and the amplifier's largest current follow the filtered tail
     // and sink shares (x). The output conductance follows the unfiltered current
     // (y), because the load gate MG is set by the replica on the buffer's
-    // unfiltered pull-up, and so does most of the offset. The offset's slow part
+    // unfiltered pull-up, and so does the static offset. The offset's slow part
     // is zero once the filter has settled.
-    x      = clip(ln(share_ua), share_min, share_max);
-    y      = clip(ln(max(sense * 1e6, 1e-3)), share_min, share_max);
-    offset = offset0 + y * (offset1 + y * (offset2 + y * offset3))
-           + (slow0 + slow1 * y) * (x - y)
+    x      = ln(share_ua);
+    y      = ln(max(sense * 1e6, 1e-3));
+    offset = curve(y, share_min, share_max, offset0, offset1, offset2, offset3, 0, 0)
+           + curve(y, share_min, share_max, slow0, slow1, 0, 0, 0, 0) * (x - y)
            + offset_vin * (V(VIN, VSS) - fit_vin);
-    gain   = exp(gain0 + y * (gain1 + y * gain2));
+    gain   = exp(curve(y, share_min, share_max, gain0, gain1, gain2, 0, 0, 0));
 
     // drive is the gate the amplifier asks for, on a 1 pF node. After a load
     // step the clamp below holds it until the shares have followed.
-    gm     = `M_TWO_PI * 1e-12 * exp(gain0 + x * (gain1 + x * gain2) + pole0 + x * (pole1 + x * pole2));
+    gm     = `M_TWO_PI * 1e-12 * exp(curve(x, share_min, share_max, gain0 + pole0, gain1 + pole1, gain2 + pole2, 0, 0, 0));
     go     = gm / gain;
-    most   = most_light * pow(most_full / most_light, (x - share_min) / (share_max - share_min));
+    most   = most_light * pow(most_full / most_light, clip((x - share_min) / (share_max - share_min), -0.5, 1.5));
     vd     = V(VREF, VSS) + offset - vfb;
     drive_rest = amp_on * drive_ref + (1 - amp_on) * V(VIN, VSS);
     I(drive) <+ amp_on * most * (2 * smooth_step(gm * vd / most) - 1);
@@ -187,7 +204,7 @@ module lirreg_va(VIN, VSS, VDDD, VREF, VOUT, BIAS_EN, AMP_EN, GATE_EN,
     I(drive) <+ 1e-3 * (max(V(drive, VIN), 0) + min(V(drive, VSS), 0));
 
     // ---- follower onto the pass gate; its pull-up is the bias current ---------
-    gate_pole = exp(follower0 + y * (follower1 + y * follower2));
+    gate_pole = exp(curve(y, share_min, share_max, follower0, follower1, follower2, 0, 0, 0));
     gm_follow = `M_TWO_PI * gate_pole * gate_cap;
     pull_up   = max(V(bias), 0) * (pull_up_floor + pull_up_share * sense) + 1e-9;
     follow    = gm_follow * V(drive, gate);

@@ -390,7 +390,7 @@ foreach load $loads {
     lappend log_followers [expr {log([dict get $op $load fg])}]
     lappend quiescents [expr {[dict get $op $load supply] - $current}]
     lappend shares $share
-    lappend corners [dict get $op $load fs]
+    lappend corners [expr {[dict get $op $load fs] * abs([dict get $op $load dc] / [dict get $op $load gain])}]
 }
 
 # Amplifier gain and pole from the loads below full load. At full load the
@@ -479,6 +479,8 @@ foreach load $loads kappa $kappas {
 }
 set slow_fit [fit::polynomial $xs $slows 1]
 lassign [fit::polynomial $shares $quiescents 1] quiescent quiescent_share
+# The doublet's corner is the filter's, moved down by the slow loop it closes
+# (by the fast over the DC gain), so the filter itself is that much faster.
 set share_tau [expr {1 / (2 * acos(-1) * [lindex [lsort -real $corners] [expr {[llength $corners] / 2}]])}]
 
 set offset_error 0.0
@@ -500,7 +502,7 @@ set card [dict create \
     share_tau $share_tau share_min [lindex $xs 0] share_max [lindex $xs end] \
     offset0 [lindex $offset 0] offset1 [lindex $offset 1] offset2 [lindex $offset 2] offset3 [lindex $offset 3] \
     slow0 [lindex $slow_fit 0] slow1 [lindex $slow_fit 1] \
-    offset_vin $offset_vin fit_vin $vdd \
+    offset_vin $offset_vin fit_vin $vdd fit_temp $temp \
     gain0 [lindex $gain_fit 0] gain1 [lindex $gain_fit 1] gain2 [lindex $gain_fit 2] \
     pole0 [lindex $pole_fit 0] pole1 [lindex $pole_fit 1] pole2 [lindex $pole_fit 2] \
     drive_ref $drive_ref \
@@ -558,6 +560,53 @@ set model_overshoot [printed $text overshoot_mv]
 set model_regulation [printed $text regulation_mv]
 
 # ------------------------------------------------------------------------------
+# Output impedance, model against transistors, at the forward path's loads
+# ------------------------------------------------------------------------------
+
+set lines {}
+set index 0
+foreach load $loads {
+    lappend lines "alter rload = [expr {1.2 / $load}]" \
+                  "ac dec 20 10 20meg" \
+                  "wrdata model_ac$index.dat v(vout)"
+    incr index
+}
+simulate model_ac [join [list \
+    ".param en_level={vddd}" \
+    ".include \"[file join $folder lirreg_model.mod]\"" \
+    ".include \"$root/benches/fixture.inc\"" \
+    ".include \"$root/benches/static_enables.inc\"" \
+    "Nreg vin 0 vddd vref vout bias_en amp_en gate_en trim0 trim1 trim2 trim3 pgood $model_name" \
+    "Cpgood pgood 0 5f" \
+    "Rload vout 0 1k" \
+    "Iinj 0 vout 0 ac 1" \
+    ".control" "set wr_singlescale" "set wr_vecnames" {*}$lines ".endc"] \n]
+
+# largest ratio of the two impedances in dB, below and above 3 kHz
+set index 0
+foreach load $loads {
+    set transistors [measure::read_wrdata [file join $folder ac$index.dat]]
+    set model [measure::read_wrdata [file join $folder model_ac$index.dat]]
+    set frequencies [dict get $transistors x]
+    if {[llength $frequencies] != [llength [dict get $model x]]} {
+        return -code error "the model's and the transistors' output impedances have different frequency points"
+    }
+    set low 0.0
+    set high 0.0
+    foreach f $frequencies zt [measure::vector $transistors v(vout) complex] zm [measure::vector $model v(vout) complex] {
+        set ratio [expr {abs(20 * log10([measure::cabs $zm] / [measure::cabs $zt]))}]
+        if {$f < 3e3} {
+            set low [expr {max($low, $ratio)}]
+        } elseif {$f <= 10e6} {
+            set high [expr {max($high, $ratio)}]
+        }
+    }
+    dict set op $load zout_low_db $low
+    dict set op $load zout_high_db $high
+    incr index
+}
+
+# ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 
@@ -583,4 +632,6 @@ foreach load $loads {
     report dc_gain_$tag [dict get $op $load dc]
     report amplifier_pole_khz_$tag [expr {1e-3 * [dict get $op $load fa]}]
     report gate_pole_khz_$tag [expr {1e-3 * [dict get $op $load fg]}]
+    report zout_error_low_db_$tag [dict get $op $load zout_low_db]
+    report zout_error_high_db_$tag [dict get $op $load zout_high_db]
 }
