@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/lirreg.toml
 DEMO    := build/demo
 
-.PHONY: all build layout demo test signoff crossings open-loop extracted curves clean
+.PHONY: all build layout demo test signoff crossings open-loop model-records extracted curves clean
 
 all: build
 
@@ -62,6 +62,10 @@ crossings: build
 # ---- cases that open the loop, over mismatch, outside CI ------------------------
 open-loop: build
 	tclsh scripts/open_loop.tcl
+
+# ---- records of the fitted model at three corners, outside CI ------------------
+model-records: build
+	tclsh scripts/model_records.tcl
 
 # ---- every row on the schematic, beside the last whole sign-off -----------------
 # Run after `make signoff`, whose build/signoff/lirreg/spec/table.md is the
