@@ -8,8 +8,8 @@ source [file join $here measure.tcl]
 
 namespace eval records {
     variable root [file dirname $here]
-    variable out  [file join $root build model_records]
-    variable doc  [file join $root doc]
+    variable out  build/model_records
+    variable doc  doc
 
     variable config  signoff/lirreg.toml
     variable corners {tt slow_cold fast_hot}
@@ -360,11 +360,14 @@ proc records::make_cards {folder} {
     variable corners
     variable jobs
     variable command [list signoff sim $config model -j $jobs --out $folder]
-    catch {exec {*}$command 2>@1} output
-    write_file $folder.log $output
+    catch {exec {*}$command > $folder.log 2>@1}
+    set channel [open $folder.log r]
+    set output [read $channel]
+    close $channel
     set cards {}
     foreach corner $corners {
-        dict set cards $corner [card_state $output $corner [file join $folder spec model $corner lirreg_model.mod]]
+        set card [file normalize [file join $folder spec model $corner lirreg_model.mod]]
+        dict set cards $corner [card_state $output $corner $card]
     }
     return $cards
 }
@@ -419,6 +422,15 @@ proc records::train_result {folder} {
 # ------------------------------------------------------------------------------
 # Record
 # ------------------------------------------------------------------------------
+
+proc records::hertz {frequency} {
+    foreach {scale unit} {1e6 MHz 1e3 kHz 1 Hz} {
+        if {$frequency >= $scale} {
+            return "[format %g [expr {$frequency / $scale}]] $unit"
+        }
+    }
+    return "[format %g $frequency] Hz"
+}
 
 proc records::cell {value format} {
     if {$value eq ""} {
@@ -478,7 +490,7 @@ proc records::document {run cards conditions results failures} {
     }
 
     # supply rejection
-    set heading "| Frequency (Hz) |"
+    set heading "| Frequency |"
     set rule "|---|"
     foreach corner $corners {
         foreach load $psrr_loads {
@@ -488,7 +500,7 @@ proc records::document {run cards conditions results failures} {
     }
     set psrr_rows [list $heading $rule]
     foreach at $psrr_points {
-        set row "| [format %g $at] |"
+        set row "| [hertz $at] |"
         foreach corner $corners {
             foreach load $psrr_loads {
                 set key [list $corner psrr $load]
