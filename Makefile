@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/lirreg.toml
 DEMO    := build/demo
 
-.PHONY: all build layout demo test signoff crossings open-loop model-records extracted curves clean
+.PHONY: all build layout demo test signoff crossings open-loop model-card model-records extracted curves clean
 
 all: build
 

@@ -10,13 +10,11 @@ The transistor netlist is not held off there. The sign-off's short-circuit row g
 
 ## Fix
 
-No fix is made on this branch, because the model, its fit and the model bench are not changed here. The record lists fast_hot as failed, with the output voltage as the reason. Copies of the fast_hot card with a smaller fold_shift were run in the 5 mA loop deck, with everything else unchanged, and are given in the following table.
+The model bench now takes the limit and the fold-back from a transient ramp of the held output from 1.1 V down to 50 mV, after the operating point has come from a 200 us ramp of the supplies, so the bias is running throughout, and it stops with an error if any point of that ramp finds the regulator off (design failure note Model's load step). The fast_hot card then gives a fold_shift of about 0.02 V, and the output regulates at every load. Copies of the old fast_hot card with a smaller fold_shift, run in the 5 mA loop deck with everything else unchanged, had shown the cause, as the following table gives.
 
 | fold_shift (V) | Output at the operating point (V) | Phase margin (deg) |
 |---|---|---|
-| 0.985 (fitted) | 0.000015 | none |
+| 0.985 (fitted from the DC sweep) | 0.000015 | none |
 | 0.7 | 0.0022 | none |
 | 0.5 | 1.1993 | 46.3 |
 | 0.3 | 1.1993 | 46.3 |
-
-The fit should take the fold-back from a sweep point where the transistor netlist conducts, or keep clamp_floor + fold_shift far enough below VIN that the pass device still carries the load with its gate there.
