@@ -35,31 +35,30 @@ module lirreg_va(VIN, VSS, VDDD, VREF, VOUT, BIAS_EN, AMP_EN, GATE_EN,
   parameter real drain_res        = 1          from (0:inf);
 
   // ---- current limit: a follower clamp under the drive, folding back --------
-  parameter real clamp_floor      = 2.3;                      // drive where the clamp has clamp_conductance
+  parameter real clamp_floor      = 2.3;                      // drive where the clamp has clamp_conductance, VIN = fit_vin
   parameter real clamp_conductance = 1e-6      from (0:inf);  // on the 1 pF drive node, A/V
   parameter real clamp_slope      = 0.035      from (0:inf);  // V per e-fold of clamp current
   parameter real fold_shift       = 0.05;                     // floor raised at VOUT = 0
   parameter real fold_vout        = 0.8        from (0:inf);  // VOUT where the floor is lowest
 
-  // ---- amplifier against x = ln(filtered sense / 1 uA) and y = ln(sense / 1 uA)
+  // ---- amplifier against x = ln(filtered sense / 1 uA) -----------------------
   parameter real share_tau        = 30e-6      from (0:inf);
   parameter real share_min        = -3.0;                     // fitted range of x
   parameter real share_max        = 3.5;
-  parameter real offset0          = 0;                        // V at VFB, cubic in y
+  parameter real offset0          = 0;                        // V at VFB, cubic in x
   parameter real offset1          = 0;
   parameter real offset2          = 0;
   parameter real offset3          = 0;
-  parameter real slow0            = 0;                        // V per unit of x - y, linear in y
-  parameter real slow1            = 0;
   parameter real offset_vin       = 0;                        // V of offset per V of VIN
   parameter real fit_vin          = 3.3;
-  parameter real gain0            = 6.0;                      // ln of VFB-to-gate gain, quadratic in x and y
+  parameter real gain0            = 6.0;                      // ln of VFB-to-gate gain, quadratic in x
   parameter real gain1            = 0;
   parameter real gain2            = 0;
-  parameter real pole0            = 14.0;                     // ln of amplifier pole in Hz, quadratic in x and y
+  parameter real pole0            = 14.0;                     // ln of amplifier pole in Hz, quadratic in x
   parameter real pole1            = 0;
   parameter real pole2            = 0;
-  parameter real drive_ref        = 2.0;                      // gate at zero input
+  parameter real drive_ref        = 2.0;                      // gate at zero input, VIN = fit_vin
+  parameter real supply_track     = 1          from [0:1];    // share of VIN the drive follows
   parameter real most_light       = 1e-6       from (0:inf);  // largest drive current, lightest load
   parameter real most_full        = 10e-6      from (0:inf);  // and at full load
 
@@ -171,33 +170,33 @@ module lirreg_va(VIN, VSS, VDDD, VREF, VOUT, BIAS_EN, AMP_EN, GATE_EN,
     I(share) <+ ddt(share_tau * V(share));
 
     // ---- error amplifier ----------------------------------------------------------
-    // The pair's gm and the amplifier's largest current follow the filtered tail
-    // and sink shares (x). The output conductance follows the unfiltered current
-    // (y), because the load gate MG is set by the replica on the buffer's
-    // unfiltered pull-up, and so does the static offset. The offset's slow part
-    // is zero once the filter has settled.
+    // Gain, pole, offset and largest current follow the filtered tail and sink
+    // shares (x), so after a load step the amplifier keeps its old bias for the
+    // filter's time. Only the follower follows the unfiltered current (y).
     x      = ln(share_ua);
     y      = ln(max(sense * 1e6, 1e-3));
-    offset = curve(y, share_min, share_max, offset0, offset1, offset2, offset3, 0, 0)
-           + curve(y, share_min, share_max, slow0, slow1, 0, 0, 0, 0) * (x - y)
+    offset = curve(x, share_min, share_max, offset0, offset1, offset2, offset3, 0, 0)
            + offset_vin * (V(VIN, VSS) - fit_vin);
-    gain   = exp(curve(y, share_min, share_max, gain0, gain1, gain2, 0, 0, 0));
+    gain   = exp(curve(x, share_min, share_max, gain0, gain1, gain2, 0, 0, 0));
 
-    // drive is the gate the amplifier asks for, on a 1 pF node. After a load
-    // step the clamp below holds it until the shares have followed.
+    // drive is the gate the amplifier asks for, on a 1 pF node. It follows VIN
+    // by supply_track, as the amplifier's PMOS load and the follower's pull-up
+    // hang from VIN and its sinks from VSS. After a load step the clamp below
+    // holds it until the shares have followed.
     gm     = `M_TWO_PI * 1e-12 * exp(curve(x, share_min, share_max, gain0 + pole0, gain1 + pole1, gain2 + pole2, 0, 0, 0));
     go     = gm / gain;
     most   = most_light * pow(most_full / most_light, clip((x - share_min) / (share_max - share_min), -0.5, 1.5));
     vd     = V(VREF, VSS) + offset - vfb;
-    drive_rest = amp_on * drive_ref + (1 - amp_on) * V(VIN, VSS);
+    drive_rest = (1 - amp_on) * V(VIN, VSS) + amp_on * (drive_ref + supply_track * (V(VIN, VSS) - fit_vin));
     I(drive) <+ amp_on * most * (2 * smooth_step(gm * vd / most) - 1);
     I(drive) <+ (V(drive) - drive_rest) * (amp_on * go + (1 - amp_on) * 1e-9);
-    I(drive) <+ ddt(1e-12 * V(drive));
+    I(drive, VIN) <+ ddt(supply_track * 1e-12 * V(drive, VIN));
+    I(drive) <+ ddt((1 - supply_track) * 1e-12 * V(drive));
 
     // The limit's follower clamp sources into the drive below its floor. It is
     // exponential, so it already loads the drive near full load (the gain's fall
     // at the top of the range) and stops the drive a little lower under overload.
-    clamp_level = clamp_floor + fold_shift * (1 - clip(V(VOUT, VSS) / fold_vout, 0, 1));
+    clamp_level = V(VIN, VSS) - (fit_vin - clamp_floor) + fold_shift * (1 - clip(V(VOUT, VSS) / fold_vout, 0, 1));
     clamp = clamp_conductance * clamp_slope * limexp((clamp_level - V(drive)) / clamp_slope);
     I(drive) <+ -amp_on * clamp;
     I(drive) <+ (1 - released) * V(drive, VIN) / clamp_res;
@@ -211,7 +210,7 @@ module lirreg_va(VIN, VSS, VDDD, VREF, VOUT, BIAS_EN, AMP_EN, GATE_EN,
     if (follow > 0)
       follow = pull_up * (2 * smooth_step(follow / pull_up) - 1);
     I(gate) <+ -follow;
-    I(gate) <+ ddt(gate_cap * V(gate));
+    I(gate, VIN) <+ ddt(gate_cap * V(gate, VIN));
     I(gate) <+ (1 - released) * V(gate, VIN) / clamp_res;
     I(gate) <+ 1e-2 * (max(V(gate, VIN), 0) + min(V(gate, VSS), 0));
 

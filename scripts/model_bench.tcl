@@ -239,6 +239,15 @@ lappend lines "alter vsupply dc = [expr {$vdd + $line_step}]" \
               "op" \
               "let vout_line = v(vout)" \
               "print vout_line"
+
+# supply rejection at the full load, for the drive's tracking of VIN
+lappend lines "alter vsupply dc = $vdd" \
+              "alter rload = [expr {1.2 / $step_high}]" \
+              "alter iinj acmag = 0" \
+              "alter vsupply acmag = 1" \
+              "ac dec 10 100 10meg" \
+              "let rejection = -db(v(vout) / v(vin))" \
+              "meas ac rejection_100k find rejection at=100k"
 set text [simulate forward [join [list $bench_top {
 Rload vout 0 1k
 Iinj  0 vout 0 ac 1
@@ -263,6 +272,7 @@ foreach load $loads {
     incr index
 }
 set vout_line [printed $text vout_line]
+set rejection_100k [printed $text rejection_100k]
 
 # amplifier slew at the lightest load: the output held by a source at its
 # level there, then dropped 40 mV in 10 ns, which steers the pair fully
@@ -374,7 +384,6 @@ foreach load $loads {
 set vref 0.6
 set drive_ref [dict get $op 1e-3 gate]
 set xs {}
-set kappas {}
 set log_poles {}
 set log_followers {}
 set quiescents {}
@@ -384,8 +393,6 @@ foreach load $loads {
     set current [expr {[dict get $op $load current] + [dict get $op $load vout] / $divider_res}]
     set share [expr {$current / $sense_ratio}]
     lappend xs [expr {log($share / 1e-6)}]
-    lappend kappas [fit::pass_sensitivity [list $pass_vth $pass_beta $pass_slope] \
-                        [expr {$vdd - [dict get $op $load gate]}] $vt]
     lappend log_poles [expr {log([dict get $op $load fa])}]
     lappend log_followers [expr {log([dict get $op $load fg])}]
     lappend quiescents [expr {[dict get $op $load supply] - $current}]
@@ -465,19 +472,12 @@ if {$fold_shift > 0} {
     lassign [fit::crossing $limit_vout $limit_gate [expr {$gate_forced + 0.1 * $fold_shift}]] fold_vout
 }
 
-# static offset at each load, and its slow part: slow (x_filtered - x) sets
-# the DC gain apart from the fast one, slow = (1/H_fast - 1/H_dc) / kappa with
-# kappa = dln(I)/dVsg of the pass device
+# static offset at each load
 set offsets {}
 foreach load $loads x $xs {
     lappend offsets [expr {$ratio_fit * [dict get $op $load vout] - $vref + [input_difference $x [dict get $op $load gate] [most_current $x]]}]
 }
 set offset [fit::polynomial $xs $offsets 3]
-set slows {}
-foreach load $loads kappa $kappas {
-    lappend slows [expr {(1.0 / [dict get $op $load gain] - 1.0 / [dict get $op $load dc]) / $kappa}]
-}
-set slow_fit [fit::polynomial $xs $slows 1]
 lassign [fit::polynomial $shares $quiescents 1] quiescent quiescent_share
 # The doublet's corner is the filter's, moved down by the slow loop it closes
 # (by the fast over the DC gain), so the filter itself is that much faster.
@@ -488,9 +488,8 @@ foreach x $xs value $offsets {
     set offset_error [expr {max($offset_error, abs([fit::evaluate $offset $x] - $value))}]
 }
 
-# line: the offset moves VFB by what the gain alone leaves of the VIN step
-lassign [amplifier [lindex $xs [lsearch $loads $mid_load]]] gain_mid
-set offset_vin [expr {$ratio_fit * ($vout_line - [dict get $op $mid_load vout]) / $line_step - 1.0 / $gain_mid}]
+# line sensitivity of the output, in VFB
+set offset_vin [expr {$ratio_fit * ($vout_line - [dict get $op $mid_load vout]) / $line_step}]
 
 set card [dict create \
     divider_ratio $ratio_low divider_step $divider_step divider_res $divider_res \
@@ -501,7 +500,6 @@ set card [dict create \
     most_light $most_light most_full $most_full \
     share_tau $share_tau share_min [lindex $xs 0] share_max [lindex $xs end] \
     offset0 [lindex $offset 0] offset1 [lindex $offset 1] offset2 [lindex $offset 2] offset3 [lindex $offset 3] \
-    slow0 [lindex $slow_fit 0] slow1 [lindex $slow_fit 1] \
     offset_vin $offset_vin fit_vin $vdd fit_temp $temp \
     gain0 [lindex $gain_fit 0] gain1 [lindex $gain_fit 1] gain2 [lindex $gain_fit 2] \
     pole0 [lindex $pole_fit 0] pole1 [lindex $pole_fit 1] pole2 [lindex $pole_fit 2] \
@@ -509,12 +507,54 @@ set card [dict create \
     follower0 [lindex $follower_fit 0] follower1 [lindex $follower_fit 1] follower2 [lindex $follower_fit 2] \
     quiescent $quiescent quiescent_share $quiescent_share]
 
+# The drive's share of VIN: the amplifier's PMOS load and the follower's
+# pull-up hang from VIN, its NMOS sinks from VSS. Bisection, 16 halvings, on the
+# model's rejection at 100 kHz and full load against the transistors'.
 set model_name "lirreg_$corner"
-set lines [list "* lirreg_va parameters at $corner, written by scripts/model_bench.tcl" ".model $model_name lirreg_va"]
-dict for {name value} $card {
-    lappend lines [format "+ %-16s = %.8g" $name $value]
+proc write_card {path card} {
+    set lines [list "* lirreg_va parameters at $::corner, written by scripts/model_bench.tcl" ".model $::model_name lirreg_va"]
+    dict for {name value} $card {
+        lappend lines [format "+ %-16s = %.8g" $name $value]
+    }
+    write_file $path "[join $lines \n]\n"
 }
-write_file [file join $folder lirreg_model.mod] "[join $lines \n]\n"
+
+proc model_rejection {card} {
+    write_card [file join $::folder supply_model.mod] $card
+    set text [simulate supply_model [join [list \
+        ".param en_level={vddd}" \
+        ".include \"[file join $::folder supply_model.mod]\"" \
+        ".include \"$::root/benches/fixture.inc\"" \
+        ".include \"$::root/benches/static_enables.inc\"" \
+        "Nreg vin 0 vddd vref vout bias_en amp_en gate_en trim0 trim1 trim2 trim3 pgood $::model_name" \
+        "Cpgood pgood 0 5f" \
+        "Rload vout 0 [expr {1.2 / $::step_high}]" \
+        ".option method=trap" \
+        ".control" "optran 0 0 0 50n 200u 50u" "alter vsupply acmag = 1" "ac dec 10 100 10meg" \
+        "let rejection = -db(v(vout) / v(vin))" "meas ac rejection_100k find rejection at=100k" ".endc"] \n]]
+    printed $text rejection_100k
+}
+
+set low 0.0
+set high 1.0
+for {set halving 0} {$halving < 16} {incr halving} {
+    set track [expr {0.5 * ($low + $high)}]
+    dict set card supply_track $track
+    if {[model_rejection $card] > $rejection_100k} {
+        set high $track
+    } else {
+        set low $track
+    }
+}
+dict set card supply_track [expr {0.5 * ($low + $high)}]
+
+# line: the offset carries what the drive's share of VIN leaves to the gain
+set mid_x [lindex $xs [lsearch $loads $mid_load]]
+lassign [amplifier $mid_x] gain_mid
+dict set card offset_vin [expr {$offset_vin - (1 - [dict get $card supply_track]) / $gain_mid}]
+set model_rejection_100k [model_rejection $card]
+
+write_card [file join $folder lirreg_model.mod] $card
 
 # ------------------------------------------------------------------------------
 # Load step, transistors and model
@@ -566,12 +606,15 @@ set model_regulation [printed $text regulation_mv]
 set lines {}
 set index 0
 foreach load $loads {
+    set plot [expr {$index + 1}]
     lappend lines "alter rload = [expr {1.2 / $load}]" \
                   "ac dec 20 10 20meg" \
+                  "let model_vout$index = op$plot.v(vout)" \
+                  "print model_vout$index" \
                   "wrdata model_ac$index.dat v(vout)"
     incr index
 }
-simulate model_ac [join [list \
+set text [simulate model_ac [join [list \
     ".param en_level={vddd}" \
     ".include \"[file join $folder lirreg_model.mod]\"" \
     ".include \"$root/benches/fixture.inc\"" \
@@ -580,7 +623,17 @@ simulate model_ac [join [list \
     "Cpgood pgood 0 5f" \
     "Rload vout 0 1k" \
     "Iinj 0 vout 0 ac 1" \
-    ".control" "set wr_singlescale" "set wr_vecnames" {*}$lines ".endc"] \n]
+    ".option method=trap" \
+    ".control" "set wr_singlescale" "set wr_vecnames" "set keepopinfo" \
+    "optran 0 0 0 50n 200u 50u" {*}$lines ".endc"] \n]]
+set index 0
+foreach load $loads {
+    set vout [printed $text model_vout$index]
+    if {abs($vout - [dict get $op $load vout]) > 2e-3} {
+        return -code error "the model's operating point at [expr {$load * 1e3}] mA is $vout V, the transistors' [dict get $op $load vout] V"
+    }
+    incr index
+}
 
 # largest ratio of the two impedances in dB, below and above 3 kHz
 set index 0
@@ -616,6 +669,9 @@ report undershoot_error_pct [expr {100 * abs($model_undershoot - $undershoot) / 
 report overshoot_mv $overshoot
 report model_overshoot_mv $model_overshoot
 report regulation_mv $regulation
+report rejection_100k_db $rejection_100k
+report model_rejection_100k_db $model_rejection_100k
+report supply_track [dict get $card supply_track]
 report line_mv_per_v [expr {1e3 * ($vout_line - [dict get $op $mid_load vout]) / $line_step}]
 report model_regulation_mv $model_regulation
 report sense_ratio $sense_ratio

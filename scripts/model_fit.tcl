@@ -220,14 +220,6 @@ proc fit::pass_law {parameters vsg vt} {
     expr {$beta * $veff * $veff}
 }
 
-# dln(I)/dVsg of the pass law at vsg.
-proc fit::pass_sensitivity {parameters vsg vt} {
-    lassign $parameters vth beta slope
-    set z [expr {($vsg - $vth) / (2 * $slope * $vt)}]
-    set soft [expr {$z > 40 ? $z : log(1 + exp($z))}]
-    expr {2.0 / (2 * $slope * $vt * $soft) / (1 + exp(-$z))}
-}
-
 proc fit::pass_cost {points vt parameters} {
     lassign $parameters vth beta slope
     if {$beta <= 0 || $slope < 0.5 || $slope > 5} {

@@ -90,12 +90,6 @@ test pass-law-recovered {the pass law's vth, beta and slope are fitted back} -bo
     list [near $vth 0.62 0.005] [expr {abs($beta / 0.12 - 1) < 0.03}] [near $slope 1.35 0.03] [expr {$error < 0.01}]
 } -result {1 1 1 1}
 
-test pass-sensitivity {dln(I)/dVsg is 2/Veff far above threshold} -body {
-    set vt 0.025852
-    set value [fit::pass_sensitivity {0.5 0.1 1.3} 1.5 $vt]
-    near $value 2.0 0.01
-} -result 1
-
 # ------------------------------------------------------------------------------
 # Forward path
 # ------------------------------------------------------------------------------

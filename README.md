@@ -130,7 +130,7 @@ make test
 
 The sequencer is placed and routed by the stock OpenROAD flow on sg13g2_stdcell, at its slow and fast Liberty corners with 5 % derates and a 1 MHz clock. `tclsh scripts/logic_flow.tcl DIR` runs it in DIR on two cores and prints the worst setup and hold slack over both corners and the detailed-route violations. In run Q the flow took 51 s of one run's time, with 799 ns of setup slack, 0.124 ns of hold slack and no route violations.
 
-CI runs `bash .ci/run`, which installs what it uses, builds the sequencer and the three drawn blocks (`make build`), runs `make test`, runs `signoff run` whole on each configuration in signoff/ and prints signoff/pending. Run Q took 25 min 13 s on 8 cores: the regulator's spec check 22.0 min, its planted fault 2.4 min, the three drawn blocks about 15 s, and the build and tests the rest. `make open-loop` runs outside CI.
+CI runs `bash .ci/run`, which installs what it uses, builds the sequencer, the Verilog-A model and the three drawn blocks (`make build`), runs `make test`, runs `signoff run` whole on each configuration in signoff/ and prints signoff/pending. Run Q took 25 min 13 s on 8 cores: the regulator's spec check 22.0 min, its planted fault 2.4 min, the three drawn blocks about 15 s, and the build and tests the rest. Outside CI, `make open-loop` runs the cases that open the loop (doc/open_loop.md), `make model-records` runs the model's long sweeps (doc/model_records.md), `make model-card` writes the model's card at tt for the logic bench, and `make curves` draws the datasheet's curves from a sign-off run's folder.
 
 ## Layout of the repository
 

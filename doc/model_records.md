@@ -2,7 +2,7 @@
 
 The Verilog-A model lirreg_va (model/lirreg.va) was run alone at three corners, each with the card that the model bench fits from block runs of the transistor netlist. In those block runs the error amplifier, buffer and adaptive mirror are their extracted layouts and every other block is its schematic. Every figure below comes from the fitted model, not from the transistors. The fixture is the sign-off's (benches/fixture.inc, trim code 8, 1 uF with 20 mOhm and 0.5 nH), and the enables are held on through 1 k (benches/static_enables.inc).
 
-This record was written by `make model-records` (scripts/model_records.tcl), started at 2026-12-26 01:10 UTC on commit 16cdbd9, and the target took 3.3 min. The cards come from `signoff sim signoff/lirreg.toml model -j 3 --out build/model_records/cards` and every record is a plain ngspice deck in build/model_records/CORNER/, one thread per run. 14 runs failed, and the target exited with a non-zero status after writing this record. Each failure is listed in section 5.
+This record was written by `make model-records` (scripts/model_records.tcl), started at 2026-12-26 01:33 UTC on commit 1592ad6, and the target took 4.1 min. The cards come from `signoff sim signoff/lirreg.toml model -j 3 --out build/model_records/cards` and every record is a plain ngspice deck in build/model_records/CORNER/, one thread per run. Every card was fitted and every run completed.
 
 ## 1 Corners and cards
 
@@ -24,16 +24,16 @@ The phase margin and crossover at each load are given in the following table. On
 
 | Load (mA) | tt PM (deg) | tt fc (kHz) | slow_cold PM (deg) | slow_cold fc (kHz) | fast_hot PM (deg) | fast_hot fc (kHz) |
 |---|---|---|---|---|---|---|
-| 0.1 | 81.5 | 31.5 | 79.8 | 40.2 | failed | failed |
-| 0.2 | 74.8 | 56.8 | 72.2 | 71 | failed | failed |
-| 0.5 | 66.9 | 112 | 66.7 | 130 | failed | failed |
-| 1 | 56.8 | 195 | 55.3 | 225 | failed | failed |
-| 2 | 46.1 | 319 | 39.4 | 372 | failed | failed |
-| 3 | 41.7 | 408 | 31.5 | 478 | failed | failed |
-| 5 | 40.1 | 535 | 26.3 | 630 | failed | failed |
-| 10 | 50.3 | 690 | 40.3 | 816 | failed | failed |
-| 20 | 86.9 | 280 | 90.9 | 115 | failed | failed |
-| 30 | 97.4 | 30.4 | failed | failed | failed | failed |
+| 0.1 | 74.6 | 29.7 | 74.3 | 37.1 | 73.6 | 19.4 |
+| 0.2 | 72.3 | 54.4 | 67.4 | 74.9 | 73.9 | 36.3 |
+| 0.5 | 66.3 | 112 | 66.4 | 129 | 68.8 | 86.1 |
+| 1 | 56.6 | 195 | 55.2 | 225 | 59.8 | 159 |
+| 2 | 45.9 | 318 | 39.3 | 372 | 50.3 | 266 |
+| 3 | 41.6 | 408 | 31.3 | 478 | 46.8 | 343 |
+| 5 | 39.9 | 536 | 25.9 | 630 | 46.1 | 452 |
+| 10 | 50.2 | 691 | 37.3 | 833 | 55.2 | 579 |
+| 20 | 86.9 | 281 | 90.4 | 141 | 82.4 | 364 |
+| 30 | 95.1 | 38.3 | 117.0 | 7.27 | 91.1 | 91.1 |
 
 ![Phase margin against load](model_phase_margin.png)
 
@@ -43,12 +43,12 @@ The rejection, -20 log |v(VOUT) / v(VIN)| at the model's pins, is read from an A
 
 | Frequency | tt 20 mA | tt 1 mA | slow_cold 20 mA | slow_cold 1 mA | fast_hot 20 mA | fast_hot 1 mA |
 |---|---|---|---|---|---|---|
-| 100 Hz | 24.1 | 38.3 | 15.9 | 38.8 | failed | failed |
-| 1 kHz | 24.1 | 38.3 | 15.9 | 38.8 | failed | failed |
-| 10 kHz | 24.1 | 38.2 | 15.9 | 38.7 | failed | failed |
-| 100 kHz | 24.5 | 37.6 | 18.2 | 38.1 | failed | failed |
-| 1 MHz | 35.0 | 51.0 | 34.6 | 49.5 | failed | failed |
-| 10 MHz | 51.5 | 67.5 | 50.9 | 66.2 | failed | failed |
+| 100 Hz | 26.2 | 56.5 | 18.4 | 58.7 | 31.0 | 56.9 |
+| 1 kHz | 26.2 | 56.5 | 18.4 | 58.7 | 31.0 | 56.8 |
+| 10 kHz | 26.2 | 56.1 | 18.4 | 58.3 | 31.0 | 56.3 |
+| 100 kHz | 26.6 | 47.0 | 20.1 | 48.0 | 31.2 | 46.3 |
+| 1 MHz | 36.9 | 50.6 | 35.3 | 49.2 | 38.3 | 52.2 |
+| 10 MHz | 51.2 | 67.4 | 50.9 | 66.1 | 51.8 | 68.8 |
 
 ![Supply rejection](model_supply_rejection.png)
 
@@ -58,33 +58,13 @@ The load steps through 0.1, 1, 5, 20, 5, 0.2, 20, 0.1 mA, with 1 us edges 100 us
 
 | Edge | Time (us) | Load (mA) | tt under (mV) | tt over (mV) | slow_cold under (mV) | slow_cold over (mV) | fast_hot under (mV) | fast_hot over (mV) |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 100 | 0.1 to 1 | 1.63 | 0.00 | 1.34 | 0.00 | failed | failed |
-| 2 | 200 | 1 to 5 | 2.12 | 0.00 | 1.80 | 0.00 | failed | failed |
-| 3 | 300 | 5 to 20 | 5.03 | 0.00 | 8.28 | 0.00 | failed | failed |
-| 4 | 400 | 20 to 5 | 0.00 | 4.09 | 0.00 | 6.07 | failed | failed |
-| 5 | 500 | 5 to 0.2 | 0.00 | 2.05 | 0.00 | 2.03 | failed | failed |
-| 6 | 600 | 0.2 to 20 | 9.70 | 0.00 | 12.26 | 0.00 | failed | failed |
-| 7 | 700 | 20 to 0.1 | 0.00 | 6.02 | 0.00 | 7.97 | failed | failed |
+| 1 | 100 | 0.1 to 1 | 1.70 | 0.00 | 1.35 | 0.00 | 2.20 | 0.00 |
+| 2 | 200 | 1 to 5 | 2.10 | 0.00 | 1.77 | 0.00 | 2.49 | 0.00 |
+| 3 | 300 | 5 to 20 | 4.86 | 0.00 | 6.54 | 0.00 | 4.72 | 0.00 |
+| 4 | 400 | 20 to 5 | 0.00 | 4.02 | 0.00 | 4.99 | 0.00 | 4.22 |
+| 5 | 500 | 5 to 0.2 | 0.00 | 2.05 | 0.00 | 1.98 | 0.00 | 2.59 |
+| 6 | 600 | 0.2 to 20 | 10.46 | 0.00 | 11.08 | 0.00 | 12.36 | 0.00 |
+| 7 | 700 | 20 to 0.1 | 0.00 | 5.84 | 0.00 | 6.99 | 0.00 | 6.65 |
 
 ![Load-step train](model_step_train.png)
 
-## 5 Failed runs
-
-The runs that failed are listed in the following table, each with its reason.
-
-| Corner | Run | Reason |
-|---|---|---|
-| slow_cold | loop_30m | \|T\| is below 1 throughout (-2.2 dB at 0.1 Hz), so the loop has no crossover |
-| fast_hot | loop_0.1m | the output is 0.000101 V at the operating point, outside 1.08 to 1.32 V |
-| fast_hot | loop_0.2m | the output is 9.534e-05 V at the operating point, outside 1.08 to 1.32 V |
-| fast_hot | loop_0.5m | the output is 8.044e-05 V at the operating point, outside 1.08 to 1.32 V |
-| fast_hot | loop_1m | the output is 6.164e-05 V at the operating point, outside 1.08 to 1.32 V |
-| fast_hot | loop_2m | the output is 3.861e-05 V at the operating point, outside 1.08 to 1.32 V |
-| fast_hot | loop_3m | the output is 2.639e-05 V at the operating point, outside 1.08 to 1.32 V |
-| fast_hot | loop_5m | the output is 1.528e-05 V at the operating point, outside 1.08 to 1.32 V |
-| fast_hot | loop_10m | the output is 7.416e-06 V at the operating point, outside 1.08 to 1.32 V |
-| fast_hot | loop_20m | the output is 3.704e-06 V at the operating point, outside 1.08 to 1.32 V |
-| fast_hot | loop_30m | the output is 2.47e-06 V at the operating point, outside 1.08 to 1.32 V |
-| fast_hot | psrr_20m | the output is 3.704e-06 V at the operating point, outside 1.08 to 1.32 V |
-| fast_hot | psrr_1m | the output is 6.169e-05 V at the operating point, outside 1.08 to 1.32 V |
-| fast_hot | train | the output is 9.996e-05 V at the first edge, outside 1.08 to 1.32 V |
