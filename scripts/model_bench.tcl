@@ -509,7 +509,10 @@ set card [dict create \
 
 # The drive's share of VIN: the amplifier's PMOS load and the follower's
 # pull-up hang from VIN, its NMOS sinks from VSS. Bisection, 16 halvings, on the
-# model's rejection at 100 kHz and full load against the transistors'.
+# model's rejection at 100 kHz and full load against the transistors'. The
+# model's rejection rises with the share, so where even no share leaves it
+# above the transistors' the bisection ends at zero, the nearest it can come;
+# both figures are printed.
 set model_name "lirreg_$corner"
 proc write_card {path card} {
     set lines [list "* lirreg_va parameters at $::corner, written by scripts/model_bench.tcl" ".model $::model_name lirreg_va"]
