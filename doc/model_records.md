@@ -2,7 +2,7 @@
 
 The Verilog-A model lirreg_va (model/lirreg.va) was run alone at three corners, each with the card that the model bench fits from block runs of the transistor netlist. In those block runs the error amplifier, buffer and adaptive mirror are their extracted layouts and every other block is its schematic. Every figure below comes from the fitted model, not from the transistors. The fixture is the sign-off's (benches/fixture.inc, trim code 8, 1 uF with 20 mOhm and 0.5 nH), and the enables are held on through 1 k (benches/static_enables.inc).
 
-This record was written by `make model-records` (scripts/model_records.tcl), started at 2026-12-26 01:33 UTC on commit 1592ad6, and the target took 4.1 min. The cards come from `signoff sim signoff/lirreg.toml model -j 3 --out build/model_records/cards` and every record is a plain ngspice deck in build/model_records/CORNER/, one thread per run. Every card was fitted and every run completed.
+This record was written by `make model-records` (scripts/model_records.tcl), started at 2026-12-26 02:02 UTC on the work tree on commit 916b58e, with uncommitted changes, and the target took 4.4 min. The cards come from `signoff sim signoff/lirreg.toml model -j 3 --out build/model_records/cards` and every record is a plain ngspice deck in build/model_records/CORNER/, one thread per run. Every card was fitted and every run completed.
 
 ## 1 Corners and cards
 
@@ -24,16 +24,16 @@ The phase margin and crossover at each load are given in the following table. On
 
 | Load (mA) | tt PM (deg) | tt fc (kHz) | slow_cold PM (deg) | slow_cold fc (kHz) | fast_hot PM (deg) | fast_hot fc (kHz) |
 |---|---|---|---|---|---|---|
-| 0.1 | 74.6 | 29.7 | 74.3 | 37.1 | 73.6 | 19.4 |
-| 0.2 | 72.3 | 54.4 | 67.4 | 74.9 | 73.9 | 36.3 |
-| 0.5 | 66.3 | 112 | 66.4 | 129 | 68.8 | 86.1 |
-| 1 | 56.6 | 195 | 55.2 | 225 | 59.8 | 159 |
-| 2 | 45.9 | 318 | 39.3 | 372 | 50.3 | 266 |
-| 3 | 41.6 | 408 | 31.3 | 478 | 46.8 | 343 |
-| 5 | 39.9 | 536 | 25.9 | 630 | 46.1 | 452 |
-| 10 | 50.2 | 691 | 37.3 | 833 | 55.2 | 579 |
-| 20 | 86.9 | 281 | 90.4 | 141 | 82.4 | 364 |
-| 30 | 95.1 | 38.3 | 117.0 | 7.27 | 91.1 | 91.1 |
+| 0.1 | 74.4 | 30.5 | 73.8 | 38.3 | 75.4 | 21.7 |
+| 0.2 | 71.6 | 56.2 | 69.7 | 70.2 | 73.6 | 40.4 |
+| 0.5 | 64.0 | 117 | 61.2 | 143 | 68.0 | 88.6 |
+| 1 | 58.3 | 190 | 55.0 | 225 | 62.9 | 150 |
+| 2 | 54.7 | 290 | 51.4 | 336 | 59.1 | 237 |
+| 3 | 53.9 | 364 | 50.8 | 416 | 58.0 | 302 |
+| 5 | 54.7 | 470 | 52.0 | 533 | 58.2 | 396 |
+| 10 | 62.2 | 599 | 62.6 | 658 | 63.4 | 519 |
+| 20 | 87.1 | 274 | 90.4 | 138 | 82.6 | 361 |
+| 30 | 94.8 | 40.7 | 114.4 | 8.16 | 91.0 | 96 |
 
 ![Phase margin against load](model_phase_margin.png)
 
@@ -43,12 +43,12 @@ The rejection, -20 log |v(VOUT) / v(VIN)| at the model's pins, is read from an A
 
 | Frequency | tt 20 mA | tt 1 mA | slow_cold 20 mA | slow_cold 1 mA | fast_hot 20 mA | fast_hot 1 mA |
 |---|---|---|---|---|---|---|
-| 100 Hz | 26.2 | 56.5 | 18.4 | 58.7 | 31.0 | 56.9 |
-| 1 kHz | 26.2 | 56.5 | 18.4 | 58.7 | 31.0 | 56.8 |
-| 10 kHz | 26.2 | 56.1 | 18.4 | 58.3 | 31.0 | 56.3 |
-| 100 kHz | 26.6 | 47.0 | 20.1 | 48.0 | 31.2 | 46.3 |
-| 1 MHz | 36.9 | 50.6 | 35.3 | 49.2 | 38.3 | 52.2 |
-| 10 MHz | 51.2 | 67.4 | 50.9 | 66.1 | 51.8 | 68.8 |
+| 100 Hz | 49.6 | 58.7 | 48.5 | 58.7 | 53.0 | 64.9 |
+| 1 kHz | 49.6 | 58.7 | 48.5 | 58.7 | 53.0 | 64.9 |
+| 10 kHz | 49.6 | 58.3 | 48.5 | 58.3 | 53.0 | 64.4 |
+| 100 kHz | 49.8 | 50.0 | 50.0 | 48.8 | 53.0 | 54.8 |
+| 1 MHz | 52.8 | 53.9 | 57.5 | 50.4 | 54.4 | 60.9 |
+| 10 MHz | 60.8 | 79.4 | 59.3 | 75.9 | 68.0 | 86.9 |
 
 ![Supply rejection](model_supply_rejection.png)
 
@@ -58,13 +58,13 @@ The load steps through 0.1, 1, 5, 20, 5, 0.2, 20, 0.1 mA, with 1 us edges 100 us
 
 | Edge | Time (us) | Load (mA) | tt under (mV) | tt over (mV) | slow_cold under (mV) | slow_cold over (mV) | fast_hot under (mV) | fast_hot over (mV) |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 100 | 0.1 to 1 | 1.70 | 0.00 | 1.35 | 0.00 | 2.20 | 0.00 |
-| 2 | 200 | 1 to 5 | 2.10 | 0.00 | 1.77 | 0.00 | 2.49 | 0.00 |
-| 3 | 300 | 5 to 20 | 4.86 | 0.00 | 6.54 | 0.00 | 4.72 | 0.00 |
-| 4 | 400 | 20 to 5 | 0.00 | 4.02 | 0.00 | 4.99 | 0.00 | 4.22 |
-| 5 | 500 | 5 to 0.2 | 0.00 | 2.05 | 0.00 | 1.98 | 0.00 | 2.59 |
-| 6 | 600 | 0.2 to 20 | 10.46 | 0.00 | 11.08 | 0.00 | 12.36 | 0.00 |
-| 7 | 700 | 20 to 0.1 | 0.00 | 5.84 | 0.00 | 6.99 | 0.00 | 6.65 |
+| 1 | 100 | 0.1 to 1 | 1.65 | 0.00 | 1.39 | 0.00 | 2.11 | 0.00 |
+| 2 | 200 | 1 to 5 | 2.17 | 0.00 | 1.89 | 0.00 | 2.59 | 0.00 |
+| 3 | 300 | 5 to 20 | 5.17 | 0.00 | 7.37 | 0.00 | 4.84 | 0.00 |
+| 4 | 400 | 20 to 5 | 0.00 | 4.75 | 0.00 | 5.89 | 0.00 | 4.94 |
+| 5 | 500 | 5 to 0.2 | 0.00 | 2.63 | 0.00 | 2.21 | 0.00 | 3.22 |
+| 6 | 600 | 0.2 to 20 | 10.39 | 0.00 | 11.90 | 0.00 | 12.32 | 0.00 |
+| 7 | 700 | 20 to 0.1 | 0.00 | 8.06 | 0.00 | 8.58 | 0.00 | 8.94 |
 
 ![Load-step train](model_step_train.png)
 
