@@ -290,3 +290,29 @@ The fixes of D7, D9, D10 and D13 add the output PGOOD to the regulator and the i
      - run Q: vin_late_peak at 10 mA, ready 33.1 to 33.8 us after the output settled at every corner
 
 D2's cases where the regulator's loop is open or saturated were run at slow_cold, 1 mA over the five mismatch samples in run R: wake-up, VIN arriving 200 us after the enable, VIN sagging from 2.7 to 1.5 V over 300 us and back, and recovery from a 50 us short. No run latched or settled to another state: the peak output was 1.198 to 1.203 V in every case, ready followed the settled output by 33.1 to 34.3 us after wake-up, 33.2 to 33.4 us with VIN late, 26.2 to 28.4 us after the sag and 33.5 to 34.0 us after the short, and the output settled 86.7 to 99.4 us after the enable, 81.2 to 94.3 us after VIN arrived and 41.0 to 48.5 us after the short ended. Through the sag the output fell to 1.107 to 1.113 V, below power good's falling threshold, and was back within 2 % about 217 us before VIN had returned to 2.7 V, so that settling time is negative. The sign-off command would not judge a negative figure against its row's maximum without as_printed, which the configuration has had since, so the row open_sag_recover reads "not measured" in run R's record with its five figures in the record's own table.
+
+8 The model and the sequencer's bench
+--------------------------------------
+
+C10 asked that the model carry what makes up most of the undershoot, the static load regulation, through the amplifier's gain against load and VIN and the offset that moves with the adaptive current. The model and the sequencer's self-checking bench around it were built with it. The runs named here are:
+
+- run T: the sign-off run inside .ci/run on a fresh clone of commit 0b04731, started at 02:12 UTC on 2026-12-26 with an empty HOME. The README and the datasheet give its table.
+- the model bench's attempts at tt, recorded in the design failure note Model's load step, on the work tree between ac7b165 and 0b04731.
+- `make model-records` on the work tree of 916b58e with the card of 0b04731 (doc/model_records.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 12 33 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Row or run, figure
+   * - C10
+     - Static load regulation makes up 43 to 80 % of the undershoot, so the model's 15 % must carry it to about 1 mV.
+     - blocked the model
+     - The model's offset is the output level at 0.2, 1, 5 and 20 mA, fitted against the filtered sense current, with the gain, pole and largest current of the amplifier on the same current, the line term from a 0.3 V step of VIN, and the limit's clamp, which loads the amplifier at full load. A first fit on the unfiltered current matched the step but closed a fast inner loop twice and read 26 deg where the transistors have 51.6 (design failure note Model's load step).
+     - run T: model_agreement 5.8, 7.6 and 7.1 % at tt, slow_cold and fast_hot; the output change from 0.2 to 20 mA 99 us after the step 4.19, 5.17 and 4.55 mV against 4.23, 4.99 and 4.62 mV on the transistors
+
+The sequencer's self-checking bench runs the RTL through d_cosim against the model with the card of tt, and checked the order, the counts, en dropped and rst_n asserted in each step, ready against the settled output and VIN arriving late, 204 checks with no failure in run T. A first model could not start into 10 mA and stopped the bench at the fall of GATE_EN; the model now bounds its drive and gate and carries the pass device's drain capacitance (design failure note Regulator model stuck at 0.26 V under load). The two new faults, the sense device drawn at 1:100 and the gate clamp released before the amplifier, were caught in run T. The model's margin at 3, 5 and 10 mA in the records is 50.8 to 63.4 deg against 51.6 to 59.2 deg on the transistors (row phase_margin_mid), its supply rejection at 100 kHz is 12 to 14 dB better than theirs, and its loop at 30 mA, where no transistor run has been made, reads 91.0 to 114.4 deg.

@@ -38,7 +38,7 @@ The sequencer lirreg_sequencer (rtl/lirreg_sequencer.sv) has inputs clk (1 MHz),
 
 ## Results
 
-The following table is signoff's spec/table.md from the sign-off run inside .ci/run on a fresh clone of commit 134194c, started at 21:59 UTC on 2026-12-25 with an empty HOME (run Q), copied without change. That run ended SIGNOFF OPEN: every row that failed is in signoff/pending, with its reason. The error amplifier, buffer and adaptive mirror are simulated from their extracted layouts and the other blocks from their schematics; the command labels such a mixed netlist "on the schematic". doc/extracted.md sets the rows of an earlier run (run M, commit 9f69d57, before the power-good comparator) beside the same rows with every block as its schematic; it was not rerun for this table. The rows of ready against VIN arriving late, dipping and ramping, and the cases that open the regulator's loop over mismatch, take 4 to 15 min a run and are recorded outside CI by `make open-loop` in doc/open_loop.md.
+The following table is signoff's spec/table.md from the sign-off run inside .ci/run on a fresh clone of commit 0b04731, started at 02:12 UTC on 2026-12-26 with an empty HOME (run T), copied without change. That run ended SIGNOFF OPEN: every row that failed is in signoff/pending, with its reason. The error amplifier, buffer and adaptive mirror are simulated from their extracted layouts and the other blocks from their schematics; the command labels such a mixed netlist "on the schematic". doc/extracted.md sets the rows of an earlier run (run M, commit 9f69d57, before the power-good comparator) beside the same rows with every block as its schematic; it was not rerun for this table. The model's undershoot is compared with the transistors' by the model bench at each corner (doc/datasheet.md, section 7), and the model's long sweeps are recorded outside CI by `make model-records` in doc/model_records.md. The rows of ready against VIN arriving late, dipping and ramping, and the cases that open the regulator's loop over mismatch, take 4 to 15 min a run and are recorded outside CI by `make open-loop` in doc/open_loop.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -54,8 +54,8 @@ The following table is signoff's spec/table.md from the sign-off run inside .ci/
 | Power-down current from VIN | at most 5 | 0.21488 | uA | fast_hot | 0.21488 | 0.21488 | met on the schematic |
 | Enable to output within 2% of final, 10 mA, sequencer acting | at most 200 | 119.38 | us | slow_cold | 72.681 | 119.38 | met on the schematic |
 | Bias generator, enable to current within 5% of final | at most 10 | 2.9486 | us | slow_cold | 1.4481 | 2.9486 | met on the schematic |
-| Model undershoot against transistors, same corner | at most 15 |  | % |  |  |  | not measured |
-| Sequencer self-checking bench failures | at most 0 |  |  |  |  |  | not measured |
+| Model undershoot against transistors, same corner | at most 15 | 7.5677 | % | slow_cold | 5.8133 | 7.5677 | met on the schematic |
+| Sequencer self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Sequencer outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Sequencer setup slack, slow and fast | at least 0 | 799 | ns | tt | 799 | 799 | met |
 | Sequencer hold slack, slow and fast | at least 0 | 0.124 | ns | tt | 0.124 | 0.124 | met |
@@ -65,6 +65,7 @@ The following table is signoff's spec/table.md from the sign-off run inside .ci/
 | Peak output waking into 0.1 mA | at most 1.26 | 1.205 | V | fast_hot iload=100u | 1.2027 | 1.205 | met on the schematic |
 | Ready after the output settles, waking into 20 mA | at least 0 | 31.755 | us | slow_cold iload=20m | 31.755 | 33.196 | met on the schematic |
 | Peak output with VIN arriving 200 us after enable | at most 1.26 | 1.1995 | V | tt vin_at=220u | 1.1993 | 1.1995 | met on the schematic |
+| Pass to sense current at 5 mA, the model bench's pass-device run | at least 900, at most 1100 | 981.32 |  | tt | 981.32 | 981.32 | met on the schematic |
 | Power-good rising threshold | at least 94, at most 98 | 96.128 | % | slow_cold | 96.079 | 96.128 | met on the schematic |
 | Power-good rising threshold, mismatch | at least 94, at most 98 | 96.735 | % | slow_cold sample 1 | 95.594 | 96.735 | met on the schematic |
 | Power-good falling threshold | at least 91, at most 95 | 92.74 | % | fast_hot | 92.74 | 92.779 | met on the schematic |
@@ -128,9 +129,9 @@ python3 -m pip install matplotlib pytest klayout && make demo
 make test
 ```
 
-The sequencer is placed and routed by the stock OpenROAD flow on sg13g2_stdcell, at its slow and fast Liberty corners with 5 % derates and a 1 MHz clock. `tclsh scripts/logic_flow.tcl DIR` runs it in DIR on two cores and prints the worst setup and hold slack over both corners and the detailed-route violations. In run Q the flow took 51 s of one run's time, with 799 ns of setup slack, 0.124 ns of hold slack and no route violations.
+The sequencer is placed and routed by the stock OpenROAD flow on sg13g2_stdcell, at its slow and fast Liberty corners with 5 % derates and a 1 MHz clock. `tclsh scripts/logic_flow.tcl DIR` runs it in DIR on two cores and prints the worst setup and hold slack over both corners and the detailed-route violations. In run T the flow gave 799 ns of setup slack, 0.124 ns of hold slack and no route violations.
 
-CI runs `bash .ci/run`, which installs what it uses, builds the sequencer, the Verilog-A model and the three drawn blocks (`make build`), runs `make test`, runs `signoff run` whole on each configuration in signoff/ and prints signoff/pending. Run Q took 25 min 13 s on 8 cores: the regulator's spec check 22.0 min, its planted fault 2.4 min, the three drawn blocks about 15 s, and the build and tests the rest. Outside CI, `make open-loop` runs the cases that open the loop (doc/open_loop.md), `make model-records` runs the model's long sweeps (doc/model_records.md), `make model-card` writes the model's card at tt for the logic bench, and `make curves` draws the datasheet's curves from a sign-off run's folder.
+CI runs `bash .ci/run`, which installs what it uses, builds the sequencer, the Verilog-A model and the three drawn blocks (`make build`), runs `make test`, runs `signoff run` whole on each configuration in signoff/ and prints signoff/pending. Run T took 29 min 3 s on 8 cores: the regulator's spec check 24.9 min, its three planted faults 3.3 min, the three drawn blocks about 15 s, and the build and tests the rest. Outside CI, `make open-loop` runs the cases that open the loop (doc/open_loop.md), `make model-records` runs the model's long sweeps (doc/model_records.md), `make model-card` writes the model's card at tt for the logic bench, and `make curves` draws the datasheet's curves from a sign-off run's folder.
 
 ## Layout of the repository
 

@@ -4,7 +4,7 @@
 
 lirreg is a linear regulator macro on IHP SG13G2 for a switchable 1.2 V microcontroller core domain. It runs from 2.7 to 3.6 V on VIN and delivers 1.2 V at 0.1 to 20 mA into an off-chip 1 uF capacitor with 20 mOhm ESR, from -40 to 105 C. The output pole is dominant. A 1:1000 sense device beside the 5 mm sg13_hv PMOS pass device feeds load-tracking bias to the folded-cascode error amplifier and to the PMOS source follower that drives the pass gate, so the amplifier and gate poles rise with the crossover as the load grows. The output is trimmed by a 4-bit code, in steps of 3.2 to 3.9 mV over the three corners (run Q, section 4). A power-good comparator watches the output, and a sequencer on the always-on VDDD supply wakes the bias, the amplifier and the pass gate in order and asserts ready once power good has held.
 
-The error amplifier, the gate buffer and the adaptive mirror are drawn in Magic from the kit's PCells (layout/), and every figure in this datasheet comes from a simulation in which those three blocks are their extracted layouts and every other block is its schematic (transistors, kit models, estimated wire loads between blocks), in the sign-off run named with each table. No figure here comes from the model, which is not built yet.
+The error amplifier, the gate buffer and the adaptive mirror are drawn in Magic from the kit's PCells (layout/), and every figure in this datasheet comes from a simulation in which those three blocks are their extracted layouts and every other block is its schematic (transistors, kit models, estimated wire loads between blocks), in the sign-off run named with each table. Figures of the behavioural model (section 7) are marked as the model's wherever they appear.
 
 ## 2 Pins
 
@@ -47,7 +47,7 @@ The conditions under which the figures of section 4 hold are given in the follow
 | Capacitor ESR | | 20 | | mOhm |
 | Junction temperature | -40 | | 105 | C |
 
-VIN and en may come in either order, and VIN may ramp slowly or dip. Ready follows the power-good comparator on the output (section 5.6), so it rises only once the output is within 2 % of its final value, and it falls when the output drops below the falling threshold.
+VIN and en may come in either order, and VIN may ramp slowly or dip. Ready follows the power-good comparator on the output (section 6.6), so it rises only once the output is within 2 % of its final value, and it falls when the output drops below the falling threshold.
 
 Many sg13_hv gates hold the full VIN across their oxide. These devices are rated for a gate-source voltage of 3.3 V at a length of 0.5 um or more (IHP SG13G2 process specification, section 2.5), so at the top of the VIN range they see 0.3 V above their rating while the regulator is on or off, and their lifetime there must be taken from the kit's reliability rules. No node may go further than that: every group is held within 0.3 V beyond the rails it switches between (VIN or VDDD above, VSS below), below a junction's turn-on, so that no transient forward-biases a drain or adds more than 0.3 V to an oxide.
 
@@ -70,7 +70,7 @@ The largest excursions are the level-shifter outputs, pulled below VSS for about
 
 ## 4 Electrical characteristics
 
-The following table is signoff's spec/table.md from the sign-off run inside .ci/run on a fresh clone of commit 134194c, started at 21:59 UTC on 2026-12-25 (run Q), copied without change. That run ended SIGNOFF OPEN, with every failing row in signoff/pending. Each row gives its limit, the worst value over the corners it runs at and where that value was found. The error amplifier, buffer and adaptive mirror are simulated from their extracted layouts and every other block from its schematic, which the command's status column calls "on the schematic". doc/extracted.md sets the rows of run M (commit 9f69d57, before the power-good comparator) beside the same rows with every block as its schematic, and was not rerun for run Q.
+The following table is signoff's spec/table.md from the sign-off run inside .ci/run on a fresh clone of commit 0b04731, started at 02:12 UTC on 2026-12-26 with an empty HOME (run T), copied without change. That run ended SIGNOFF OPEN, with every failing row in signoff/pending. Each row gives its limit, the worst value over the corners it runs at and where that value was found. The error amplifier, buffer and adaptive mirror are simulated from their extracted layouts and every other block from its schematic, which the command's status column calls "on the schematic". Every figure of run Q (commit 134194c), which other sections of this datasheet name, is the same in run T, whose circuit is the same; run T adds the model's and the logic bench's rows. doc/extracted.md sets the rows of run M (commit 9f69d57, before the power-good comparator) beside the same rows with every block as its schematic, and was not rerun.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -86,8 +86,8 @@ The following table is signoff's spec/table.md from the sign-off run inside .ci/
 | Power-down current from VIN | at most 5 | 0.21488 | uA | fast_hot | 0.21488 | 0.21488 | met on the schematic |
 | Enable to output within 2% of final, 10 mA, sequencer acting | at most 200 | 119.38 | us | slow_cold | 72.681 | 119.38 | met on the schematic |
 | Bias generator, enable to current within 5% of final | at most 10 | 2.9486 | us | slow_cold | 1.4481 | 2.9486 | met on the schematic |
-| Model undershoot against transistors, same corner | at most 15 |  | % |  |  |  | not measured |
-| Sequencer self-checking bench failures | at most 0 |  |  |  |  |  | not measured |
+| Model undershoot against transistors, same corner | at most 15 | 7.5677 | % | slow_cold | 5.8133 | 7.5677 | met on the schematic |
+| Sequencer self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Sequencer outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Sequencer setup slack, slow and fast | at least 0 | 799 | ns | tt | 799 | 799 | met |
 | Sequencer hold slack, slow and fast | at least 0 | 0.124 | ns | tt | 0.124 | 0.124 | met |
@@ -97,6 +97,7 @@ The following table is signoff's spec/table.md from the sign-off run inside .ci/
 | Peak output waking into 0.1 mA | at most 1.26 | 1.205 | V | fast_hot iload=100u | 1.2027 | 1.205 | met on the schematic |
 | Ready after the output settles, waking into 20 mA | at least 0 | 31.755 | us | slow_cold iload=20m | 31.755 | 33.196 | met on the schematic |
 | Peak output with VIN arriving 200 us after enable | at most 1.26 | 1.1995 | V | tt vin_at=220u | 1.1993 | 1.1995 | met on the schematic |
+| Pass to sense current at 5 mA, the model bench's pass-device run | at least 900, at most 1100 | 981.32 |  | tt | 981.32 | 981.32 | met on the schematic |
 | Power-good rising threshold | at least 94, at most 98 | 96.128 | % | slow_cold | 96.079 | 96.128 | met on the schematic |
 | Power-good rising threshold, mismatch | at least 94, at most 98 | 96.735 | % | slow_cold sample 1 | 95.594 | 96.735 | met on the schematic |
 | Power-good falling threshold | at least 91, at most 95 | 92.74 | % | fast_hot | 92.74 | 92.779 | met on the schematic |
@@ -147,9 +148,37 @@ The following table is signoff's spec/table.md from the sign-off run inside .ci/
 | Beyond the rails, bias start-up, powered down | at most 0.3 | 0 | V | tt | 0 | 0 | met on the schematic |
 | Beyond the rails, power-good comparator, powered down | at most 0.3 | 6.383e-11 | V | slow_cold | 0 | 6.383e-11 | met on the schematic |
 
-## 5 Operation
+## 5 Typical characteristics
 
-### 5.1 Wake-up
+The curves in this section are drawn by `make curves` (scripts/plot_curves.py) from the run folders of run T, the sign-off inside CI, with the error amplifier, buffer and adaptive mirror simulated from their extracted layouts and every other block from its schematic. Curves of the model are in doc/model_records.md (section 7).
+
+Phase margin against load at the three corners, from the loop bench's Middlebrook break at the divider (rows phase_margin and phase_margin_mid, nominal runs):
+
+![Phase margin against load](curve_phase_margin.png)
+
+Output during a 0.2 to 20 mA load step and back, with 1 us edges, at the three corners (step bench):
+
+![Load step](curve_load_step.png)
+
+Supply rejection from VIN to VOUT at 20 mA against frequency, at the three corners (supply-rejection bench):
+
+![Supply rejection](curve_supply_rejection.png)
+
+Wake-up into 10 mA at tt with the sequencer acting: VOUT, PGOOD and ready (wake-up bench):
+
+![Wake-up](curve_wakeup.png)
+
+Output before trim (20 mismatch samples at 27 C, 3.3 V, 10 mA) and after trim (the same samples at each corner's temperature and supply, at 0.1, 10 and 20 mA), with the window of 1.185 to 1.215 V:
+
+![Trim spread](curve_trim.png)
+
+The three drawn blocks, each as built by `make layout` from its Magic script (section 8):
+
+![Error amplifier layout](lirreg_erroramp_layout.png) ![Buffer layout](lirreg_buffer_layout.png) ![Adaptive mirror layout](lirreg_adaptive_layout.png)
+
+## 6 Operation
+
+### 6.1 Wake-up
 
 The sequencer synchronises en with two flops and then steps through the enables on the rising edge of CLK, as the following table shows. The times follow from the counts in the RTL at 1 MHz, counted from the clock edge that samples en.
 
@@ -158,23 +187,25 @@ The sequencer synchronises en with two flops and then steps through the enables 
 | bias on | bias_en | 2 (synchroniser) | about 2.5 us |
 | amplifier on | amp_en | 16 | about 18.5 us |
 | gate released | gate_en | 8 | about 26.5 us |
-| ready | ready | 32 of power_good held, after its two flops | set by the output, section 5.6 |
+| ready | ready | 32 of power_good held, after its two flops | set by the output, section 6.6 |
 
 The pass-gate clamp is released only once the bias reports good in the VIN domain, which only the running core's current can raise, whatever the order of VIN and en. The output then rises at the current limit less the load. en low or rst_n low drops ready and gate_en at once, and amp_en and bias_en follow.
 
-### 5.2 Trim
+### 6.2 Trim
 
 A higher TRIM code gives a higher output, and code 8 is the middle of the range. The trim_steps bench (the divider with its switches, loaded by the amplifier's input device) gave steps of 3.29 to 3.90 mV a code at tt, every code monotonic, and 53.8 mV over the whole range (`signoff sim signoff/lirreg.toml trim_steps --corner tt` on the work tree of commit 7c8409e); the row trim_step holds every step between 2 and 6 mV at every corner. The code is chosen once at 27 C, 3.3 V and 10 mA from the untrimmed output (scripts/trim.py), aimed at 1.2 V, and then held over temperature, supply and load.
 
-### 5.3 Current limit and short circuit
+### 6.3 Current limit and short circuit
 
 The amplifier output has a floor set by a replica of the pass device (a 1 um finger beside it in lirreg_pass and a follower finger beside the buffer's follower), designed to hold the pass current near 36 mA with the output in regulation. While VOUT is low the replica current drops from 7.2 to 5.2 uA and the limit folds back, so a shorted output draws less than a working one. The fold-back switch is 2 um long, so the share returns gradually as VOUT rises. Measured into 0.1, 15 and 25 Ohm, the VIN current was 26.9 to 41.5 mA over the three corners, highest at fast_hot into 25 Ohm, and 36.0 to 44.1 mA into 15 and 25 Ohm over 10 mismatch samples at fast_hot (run M, section 4).
 
-### 5.4 Power-down
+The clamp that sets the floor is an NMOS follower, whose current grows exponentially as the amplifier output comes down to it, so it already conducts a little in regulation at 20 mA. There it loads the amplifier output, and the gain from VOUT to the pass gate falls from about 43 dB at 5 mA to 30 dB at 20 mA at tt (model bench, run T). After a 0.2 to 20 mA step at tt the clamp held the amplifier output 6 mV below its settled level for about 4 us, the pass device delivered about 20.3 mA while the filtered shares caught up, and the output recovered at about 0.3 mV/us (`signoff sim signoff/lirreg.toml model --corner tt`, its transistor step rerun with the gate and the amplifier output saved, outside CI; design failure note Model's load step). The undershoot of that step is 11.3 mV at tt, against the specification's 100 mV.
+
+### 6.4 Power-down
 
 With GATE_EN, AMP_EN and BIAS_EN low the pass gate and the amplifier output are clamped to VIN, every bias current is off and the output is discharged through about 1.1 kOhm by an NMOS gated from VDDD. The level shifters hold the off state with VDDD absent.
 
-### 5.5 Stability
+### 6.5 Stability
 
 The loop is broken at the divider's top by a Middlebrook double injection, and its phase margin is read there at every corner and load. The amplifier's own positive loop, through the sense device and the low-passed tail and sink shares, stays closed at that break, so the break sees the regulator's gain divided by one less that inner loop's gain. Where the inner loop's DC gain exceeds one, the loop seen from the divider has one right-half-plane pole, starts near 180 deg and is read by Nyquist: the count of open-loop right-half-plane poles is taken from the amplifier's own response with the divider broken, 1 + T must turn around the origin counter-clockwise as often, and the margin is 180 deg plus the phase at the last unity-gain crossing, tracked from the first point's branch. A read whose count leaves a closed-loop right-half-plane pole fails with its reason rather than giving a figure.
 
@@ -184,7 +215,7 @@ The inner loop's gain is printed as the slow adaptive loop gain (row adaptive_lo
 
 In run Q the phase margin at the divider was 51.0 to 57.0 deg over five mismatch samples at 1, 3 and 5 mA at slow_cold, and 58.5 to 64.4 deg at the pass gate. The inner loop read above one on three of the fifteen samples (at most 1.04), and the small step settled within 10 % of its dip in at most 82.5 us against 86.7 us. The power-good comparator's input on the divider's tap costs the loop about 2 deg at 5 mA unless the feed-forward capacitor allows for it, which it does (15 um square).
 
-### 5.6 Power good and ready
+### 6.6 Power good and ready
 
 The power-good comparator (lirreg_pgood) compares a tap of the divider with VREF. While the output is low, its input is the tap 4.2 % of the lower half above the feedback node, and once the output is good it moves to a tap 7.5 % above it, so the comparator trips at 96 % of the output's target rising and at 93 % falling, at every trim code. All its bias is 0.25 uA from the running core, and its good node is pulled up only by a copy of that current against a 3 MOhm resistor, so it reads not good while the core is off or still starting and whenever VIN is below its own headroom. PGOOD, shifted down to VDDD, also needs bias good and is low at power-down. The comparator's figures in run Q are given in the following table, in percent of the output's target.
 
@@ -209,6 +240,49 @@ The longer cases run outside CI in `make open-loop` (run R, commit 8ae173c, doc/
 
 On the 1 ms ramp at slow_cold, ready came with VIN at 2.28 V. Over five mismatch samples at slow_cold and 1 mA, where the amplifier's own loop is largest, wake-up, VIN arriving late, a sag of VIN to 1.5 V and back over 620 us, and recovery from a 50 us short all settled without a peak above 1.203 V, and ready followed the output by 26.2 to 34.3 us in every run.
 
-## 6 Verification
+## 7 Behavioural model
 
-The table of section 4 comes from run Q, the sign-off inside CI. The error amplifier, buffer and adaptive mirror are drawn; each passes DRC, LVS and extraction and its own row in its configuration of kind analog (signoff/lirreg_erroramp.toml, lirreg_buffer.toml, lirreg_adaptive.toml), with the project's own LU.b and wide-metal spacing figures as rows, and each ended SIGNOFF PASS in run Q. The rows of ready against VIN arriving late, dipping and ramping, and the cases that open the regulator's loop over mismatch, take 4 to 15 min a run, so `make open-loop` runs them outside CI and records them in doc/open_loop.md (section 5.6). The shortest bench of each block was run at the crossings of the ranges outside CI, on an older commit (doc/crossings.md), and doc/extracted.md compares run M, before the power-good comparator, with its schematic twin. The sequencer's reset test reached 38 states with no unknown output after reset, and the routed sequencer had 799 ns of setup slack (slow corner), 0.124 ns of hold slack (fast corner) and no route violations. Every item that fails stands in signoff/pending: the Verilog-A model, the sequencer's self-checking bench, the gain of the amplifier's own inner loop on the samples with the most mismatch after three recorded attempts, the inrush stretch row, and two cases at the crossings. Only the last line SIGNOFF PASS of `signoff run` signs the macro off.
+model/lirreg.va is a continuous Verilog-A model of the whole regulator, with the pins of spice/lirreg.spice, compiled by OpenVAF in `make build` and loaded by ngspice as an OSDI device (instance letter N, module lirreg_va). It holds no event, timer or delay. It is written block by block as the circuit is: the divider with its trim code, the pass device (a square law with a subthreshold slope, a channel-length term and a 50 mV dropout knee) with its 1:1000 sense device and its gate capacitance to VIN, the share filter on the sense current, the error amplifier, the follower onto the gate with its pull-up, the limit's clamp with its fold-back, the enables, bias good, the clamps, the output discharge, the supply current and the power-good comparator with its hysteresis. A card holds one corner, its own temperature included.
+
+The amplifier's gain, output pole, static offset and largest output current follow x, the logarithm of the filtered sense current, because the tail and the folding sinks are fed through the share filter. After a load step the amplifier therefore keeps its old bias for the filter's time, as the transistors do. Only the follower's pole follows the unfiltered current. The limit's follower clamp is exponential under the amplifier's drive, so it already loads the drive in regulation at full load, which is where the gain falls from about 43 to 30 dB (section 6.3). The drive follows a fitted share of VIN.
+
+The model bench (`model`, scripts/model_bench.tcl and scripts/model_fit.tcl) fits the card at each corner from runs of the blocks, on the same netlists as the rest of the sign-off. The parameters and their sources are given in the following table.
+
+| Parameters | Source |
+|---|---|
+| divider ratio, step a code, resistance | the divider alone at codes 0 and 15 |
+| pass threshold, current factor, slope, channel-length term, sense ratio, gate capacitance | the pass device alone, swept in Vsg at VOUT 1.2 and 0.9 V, and its gate admittance at 100 kHz |
+| gain, amplifier pole, gate pole, share filter | the forward path from VOUT to the pass gate at 0.2, 1, 5 and 20 mA, with the loop closed and a current injected at VOUT |
+| static offset (cubic in x) | the output at the same four loads |
+| line term, share of VIN in the drive | the output at 5 mA with VIN moved by 0.3 V, and the supply rejection at 100 kHz and 20 mA |
+| largest drive current | the gate's slew at 0.2 mA after a 40 mV step of a held output, and the clamp's current at VOUT 1.1 V |
+| clamp and fold-back | the gain's fall at 20 mA, and a ramp of a held output from 1.1 V to 50 mV |
+| quiescent current and its share | the VIN current at the four loads |
+| bias and bias-good delays, clamp and discharge resistances, pull-up floor and ratio, power-good thresholds | design values from the schematics, not fitted |
+
+The bench then runs the same 0.2 to 20 mA load step with 1 us edges on the transistors and on the model, and compares the model's output impedance with the transistors' at the four loads. The agreement in run T is given in the following table.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| undershoot, transistors | 11.34 mV | 11.67 mV | 13.27 mV |
+| undershoot, model | 10.68 mV | 12.55 mV | 12.33 mV |
+| difference (row model_agreement, at most 15 %) | 5.8 % | 7.6 % | 7.1 % |
+| overshoot, transistors and model | 7.03 and 7.76 mV | 7.16 and 8.34 mV | 8.20 and 8.61 mV |
+| output change from 0.2 to 20 mA, 99 us after the step, transistors and model | 4.23 and 4.19 mV | 4.99 and 5.17 mV | 4.62 and 4.55 mV |
+| output impedance, largest difference from 3 kHz to 10 MHz over the four loads | 1.0 dB | 1.2 dB | 1.1 dB |
+| the same below 3 kHz | 2.2 dB | 3.9 dB | 1.6 dB |
+| supply rejection at 100 kHz, 20 mA, transistors and model | 37.5 and 49.8 dB | 36.0 and 49.9 dB | 41.4 and 53.0 dB |
+
+The model's supply rejection at 100 kHz is 12 to 14 dB better than the transistors', even with none of VIN in the drive at slow_cold, so the model's rejection curve is optimistic above about 30 kHz.
+
+The pass-device run of the bench also stands alone as `model_blocks`, which prints the sense ratio for the row model_sense_ratio (900 to 1100 at tt, 981 in run T). A sense device drawn at 1:100 (tests/faults/sense_one_to_hundred.patch, planted in CI) reads 98.1 there. Run whole on a copy with that fault at tt, outside CI and with an earlier fit of the model, the model bench read the same 98.1, and the transistors' output change from 0.2 to 20 mA in its load step rose from 4.2 to 13.5 mV.
+
+`make model-card` writes the card at tt into model/lirreg_tt.mod, which the sequencer's self-checking bench uses. `make model-records` fits the three corners and runs on the model alone what is too long for CI: the loop margin from 0.1 to 30 mA, supply rejection from 100 Hz to 10 MHz and a train of load steps (doc/model_records.md, run on the work tree of 916b58e with the card of this release). There the model's margin at 3, 5 and 10 mA is 50.8 to 63.4 deg over the three corners, against 51.6 to 59.2 deg on the transistors (row phase_margin_mid, section 4), and at 30 mA, beyond the transistor bench's range, 91.0 to 114.4 deg.
+
+## 8 Verification
+
+The table of section 4 comes from run T, the sign-off inside CI (.ci/run on a fresh clone of commit 0b04731 with an empty HOME, started at 02:12 UTC on 2026-12-26, 29 min 3 s on 8 cores), which ended SIGNOFF OPEN, with every failing row in signoff/pending. The error amplifier, buffer and adaptive mirror are drawn; each passes DRC, LVS and extraction and its own rows in its configuration of kind analog (signoff/lirreg_erroramp.toml, lirreg_buffer.toml, lirreg_adaptive.toml), with the project's own LU.b and wide-metal spacing figures as rows, and each ended SIGNOFF PASS in run T. Four planted faults are caught in CI: the adaptive shares left out of the amplifier (row loop_gain_heavy), the sense device drawn at 1:100 (row model_sense_ratio, a parameter of the model), the gate clamp released before the amplifier is enabled (row logic_bench), and the buffer's follower well drawn on VIN in its layout instead of on its source (tests/faults/buffer_well_vin.patch, caught by LVS).
+
+The sequencer is checked three ways. Its self-checking bench (`logic_bench`, scripts/logic_bench.tcl) runs the RTL in Icarus through ngspice's d_cosim against the Verilog-A model at tt with 10 mA of load, in ten runs: a normal wake-up, VIN arriving 200 us after en, en dropped and rst_n asserted in the middle of each of four steps. It checks the order bias, amplifier, gate clamp, ready, the clock counts between them, the shutdown order, that ready rises only with VOUT within 2 % of its final value, and the restart after a reset, 204 checks in all with no failure in run T. The reset test in Icarus reached 38 states with no unknown output after reset, and the routed sequencer had 799 ns of setup slack (slow corner), 0.124 ns of hold slack (fast corner) and no route violations.
+
+These were not run in CI, and their records are outside it: the cases that open the regulator's loop over mismatch and ready against VIN arriving late, dipping and ramping (`make open-loop`, doc/open_loop.md, run R on 8ae173c), the model's long sweeps (`make model-records`, doc/model_records.md), the shortest bench of each block at the crossings of the ranges (`make crossings`, doc/crossings.md, on an older commit) and the rows with every block as its schematic (`make extracted`, doc/extracted.md, run M on 9f69d57, before the power-good comparator). No noise analysis was run. Every item that fails stands in signoff/pending: the gain of the amplifier's own inner loop on the samples with the most mismatch after three recorded attempts, the inrush stretch row, and two cases at the crossings. Only the last line SIGNOFF PASS of `signoff run` signs the macro off.
