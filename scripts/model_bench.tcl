@@ -522,15 +522,20 @@ proc write_card {path card} {
     write_file $path "[join $lines \n]\n"
 }
 
-proc model_rejection {card} {
-    write_card [file join $::folder supply_model.mod] $card
-    set text [simulate supply_model [join [list \
+# the model in the fixture, enables on
+proc model_top {card_path} {
+    join [list \
         ".param en_level={vddd}" \
-        ".include \"[file join $::folder supply_model.mod]\"" \
+        ".include \"$card_path\"" \
         ".include \"$::root/benches/fixture.inc\"" \
         ".include \"$::root/benches/static_enables.inc\"" \
         "Nreg vin 0 vddd vref vout bias_en amp_en gate_en trim0 trim1 trim2 trim3 pgood $::model_name" \
-        "Cpgood pgood 0 5f" \
+        "Cpgood pgood 0 5f"] \n
+}
+
+proc model_rejection {card} {
+    write_card [file join $::folder supply_model.mod] $card
+    set text [simulate supply_model [join [list [model_top [file join $::folder supply_model.mod]] \
         "Rload vout 0 [expr {1.2 / $::step_high}]" \
         ".option method=trap" \
         ".control" "optran 0 0 0 50n 200u 50u" "alter vsupply acmag = 1" "ac dec 10 100 10meg" \
@@ -590,13 +595,7 @@ set undershoot [printed $text undershoot_mv]
 set overshoot [printed $text overshoot_mv]
 set regulation [printed $text regulation_mv]
 
-set text [simulate step_model [join [list \
-    ".param en_level={vddd}" \
-    ".include \"[file join $folder lirreg_model.mod]\"" \
-    ".include \"$root/benches/fixture.inc\"" \
-    ".include \"$root/benches/static_enables.inc\"" \
-    "Nreg vin 0 vddd vref vout bias_en amp_en gate_en trim0 trim1 trim2 trim3 pgood $model_name" \
-    "Cpgood pgood 0 5f" \
+set text [simulate step_model [join [list [model_top [file join $folder lirreg_model.mod]] \
     [string map {%NAME% step_model} $step_body]] \n]]
 set model_undershoot [printed $text undershoot_mv]
 set model_overshoot [printed $text overshoot_mv]
@@ -617,13 +616,7 @@ foreach load $loads {
                   "wrdata model_ac$index.dat v(vout)"
     incr index
 }
-set text [simulate model_ac [join [list \
-    ".param en_level={vddd}" \
-    ".include \"[file join $folder lirreg_model.mod]\"" \
-    ".include \"$root/benches/fixture.inc\"" \
-    ".include \"$root/benches/static_enables.inc\"" \
-    "Nreg vin 0 vddd vref vout bias_en amp_en gate_en trim0 trim1 trim2 trim3 pgood $model_name" \
-    "Cpgood pgood 0 5f" \
+set text [simulate model_ac [join [list [model_top [file join $folder lirreg_model.mod]] \
     "Rload vout 0 1k" \
     "Iinj 0 vout 0 ac 1" \
     ".option method=trap" \
